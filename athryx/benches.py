@@ -1,0 +1,312 @@
+"""Whole-filter benches: python3 -m athryx.benches BENCH.
+
+Each bench finds the best trim code itself where it needs one, because benches
+share no results. Figures go to standard output as "name = value"; everything
+else goes to the run folder.
+"""
+
+import sys
+
+import numpy as np
+
+from . import measure
+from .deck import LOOP_PROBES, Corner, deck, probe_path, run
+from .spicedata import read_wrdata, vector
+
+TARGET_HZ = 2.0e6
+CODES = range(8)
+NOMINAL_CODE = 3
+AC_SWEEP = "ac dec 50 1k 100meg"
+NOISE_SWEEP = "dec 40 1k 10meg"
+TONE_HZ = 200e3
+STOP_TONE_HZ = 10e6
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def circuit(corner, code=NOMINAL_CODE, stimulus="ac", amplitude=0.0, noiseless_source=False):
+    """The filter with its bench: supply, VCM through 10 ohm, IN and TRIM through 1 kohm, ADC load."""
+    vdd = corner.vdd
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    if stimulus == "power-up":
+        supply = f"vsupply vdd 0 pwl(0 0 1u {vdd})"
+        common = f"vcommon vcm_source 0 pwl(0 0 1u {vdd / 2})"
+        source = [
+            f"vinput in_source tone_low pwl(0 0 1u {vdd / 2})",
+            f"vtone_low tone_low tone_high sin(0 {amplitude[0]} {TONE_HZ})",
+            f"vtone_high tone_high 0 sin(0 {amplitude[1]} {STOP_TONE_HZ})",
+        ]
+        trims = [f"vtrim{bit} trim{bit}_source 0 pwl(0 0 1u {bits[bit] * vdd})" for bit in range(3)]
+    else:
+        supply = f"vsupply vdd 0 dc {vdd}"
+        common = f"vcommon vcm_source 0 dc {vdd / 2}"
+        if stimulus == "sine":
+            source = [f"vinput in_source 0 dc {vdd / 2} sin({vdd / 2} {amplitude} {TONE_HZ})"]
+        else:
+            source = [f"vinput in_source 0 dc {vdd / 2} ac {1 if stimulus == 'ac' else 0}"]
+        trims = [f"vtrim{bit} trim{bit}_source 0 dc {bits[bit] * vdd}" for bit in range(3)]
+    source_resistor = "rinput in_source in 1k" + (" noisy=0" if noiseless_source else "")
+    return "\n".join([
+        supply,
+        common,
+        "rcommon vcm_source vcm 10",
+        *source,
+        source_resistor,
+        *trims,
+        *(f"rtrim{bit} trim{bit}_source trim{bit} 1k" for bit in range(3)),
+        "xdut vdd 0 vcm in out trim0 trim1 trim2 athryx_lpf",
+        "* adc sampling network: 100 ohm and 2 pF",
+        "xsample_resistor out sample 0 sky130_fd_pr__res_high_po w=10 l=1.78",
+        "xsample_capacitor sample 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62",
+    ])
+
+
+def set_code(corner, code):
+    return "\n".join(f"alter vtrim{bit} dc = {((code >> bit) & 1) * corner.vdd}" for bit in range(3))
+
+
+def trim_search(corner, extra=""):
+    """AC at every trim code; returns each code's file names, and runs extra after each AC."""
+    control = []
+    for code in CODES:
+        control += [set_code(corner, code), AC_SWEEP, f"wrdata ac_code{code}.txt v(out) v(in)"]
+        if extra:
+            control.append(extra.format(code=code))
+        control.append("destroy all")
+    return "\n".join(control)
+
+
+def responses(files):
+    """Complex IN-to-OUT response of every code's AC file."""
+    result = {}
+    for code, path in files.items():
+        data = read_wrdata(path)
+        result[code] = (vector(data, "frequency", path),
+                        vector(data, "v(out)", path) / vector(data, "v(in)", path))
+    return result
+
+
+def cutoffs(response_by_code):
+    found = {}
+    for code, (freq, response) in response_by_code.items():
+        try:
+            found[code] = measure.cutoff(freq, response)
+        except measure.MeasureError:
+            found[code] = None
+    return found
+
+
+def search(corner, bench):
+    """Run the trim search and return the best code, every code's cutoff and response."""
+    outputs = [f"ac_code{code}.txt" for code in CODES]
+    text = deck(corner, f"{bench} trim search at {corner.name}", circuit(corner),
+                trim_search(corner))
+    run(corner, f"{bench}_search", text, outputs)
+    response_by_code = responses({code: corner.folder / f"ac_code{code}.txt" for code in CODES})
+    fc_by_code = cutoffs(response_by_code)
+    for code, fc in fc_by_code.items():
+        if fc is None:
+            print(f"code {code}: no cutoff inside the sweep")
+    best = measure.best_code(fc_by_code, TARGET_HZ)
+    return best, fc_by_code, response_by_code
+
+
+def filter_ac(corner):
+    best, fc_by_code, response_by_code = search(corner, "filter_ac")
+    freq, response = response_by_code[best]
+    for code, fc in fc_by_code.items():
+        if fc is not None:
+            figure(f"fc_code{code}_mhz", fc / 1e6)
+    figure("best_code", best)
+    figure("fc_mhz", fc_by_code[best] / 1e6)
+    figure("gain_100k_db", measure.gain_db(freq, response, 100e3))
+    figure("butterworth_deviation_db",
+           measure.butterworth_deviation_db(freq, response, fc_by_code[best]))
+
+
+def filter_noise(corner):
+    extra = (f"noise v(out) vinput {NOISE_SWEEP} 1\n"
+             "wrdata noise_code{code}.txt all")
+    text = deck(corner, f"filter_noise at {corner.name}", circuit(corner, noiseless_source=True),
+                trim_search(corner, extra))
+    outputs = [f"ac_code{code}.txt" for code in CODES] + [f"noise_code{code}.txt" for code in CODES]
+    run(corner, "filter_noise", text, outputs)
+    response_by_code = responses({code: corner.folder / f"ac_code{code}.txt" for code in CODES})
+    fc_by_code = cutoffs(response_by_code)
+    best = measure.best_code(fc_by_code, TARGET_HZ)
+    path = corner.folder / f"noise_code{best}.txt"
+    totals = read_wrdata(path)
+    total = vector(totals, "onoise_total", path)[0]
+    figure("best_code", best)
+    figure("vn_uvrms", total * 1e6)
+    for name, share in noise_contributors(totals):
+        print(f"contributor {name}: {share * 1e6:.2f} uVrms")
+    for block, share in noise_by_block(totals):
+        print(f"block {block}: {share * 1e6:.2f} uVrms")
+
+
+def _device_totals(totals):
+    """Each device's integrated output noise.
+
+    ngspice writes onoise_total_DEVICE or onoise_total.DEVICE, and one more vector
+    for each of the device's noise sources with _SOURCE or .SOURCE added, so a
+    device total is a name that others extend.
+    """
+    names = [name for name in totals if name.startswith(("onoise_total_", "onoise_total."))]
+    devices = [name for name in names
+               if any(other.startswith((name + "_", name + ".")) for other in names)]
+    return {name[len("onoise_total_"):]: float(totals[name][0]) for name in devices}
+
+
+def noise_contributors(totals, count=8):
+    ranked = sorted(_device_totals(totals).items(), key=lambda item: -item[1])
+    return ranked[:count]
+
+
+def noise_by_block(totals):
+    """Output noise summed in power over the dut's blocks, and over the parts of each parent."""
+    blocks = {}
+    for name, value in _device_totals(totals).items():
+        parts = name.split(".")
+        if len(parts) > 3 and parts[1] == "xdut":
+            block = parts[2]
+            if block.startswith(("xintegrator", "xinvamp")):
+                block += "." + parts[3]
+        else:
+            block = "bench " + name
+        blocks[block] = blocks.get(block, 0.0) + value ** 2
+    return sorted(((block, np.sqrt(power)) for block, power in blocks.items()),
+                  key=lambda item: -item[1])
+
+
+def filter_thd(corner):
+    """THD with 0.4 Vpp at OUT, and with 0.44 Vpp as an overload check of the class-A stages."""
+    best, fc_by_code, response_by_code = search(corner, "filter_thd")
+    freq, response = response_by_code[best]
+    gain = abs(measure.at_frequency(freq, response, TONE_HZ))
+    figure("best_code", best)
+
+    amplitudes = sine_run(corner, best, 0.2 / gain, "filter_thd")
+    figure("out_vpp", 2 * amplitudes[0])
+    figure("thd_db", measure.thd_db(amplitudes))
+    for order in range(2, 6):
+        figure(f"hd{order}_db", 20 * np.log10(amplitudes[order - 1] / amplitudes[0]))
+
+    overload = sine_run(corner, best, 0.22 / gain, "filter_thd_overload")
+    figure("overload_out_vpp", 2 * overload[0])
+    figure("thd_overload_db", measure.thd_db(overload))
+
+
+def sine_run(corner, code, amplitude, name, periods=4):
+    """Harmonic amplitudes at OUT for a 200 kHz sine at IN, after two periods of settling."""
+    settle = 2 / TONE_HZ
+    stop = settle + (periods + 0.1) / TONE_HZ
+    control = "\n".join([
+        "option reltol=1e-4",
+        f"tran 2n {stop} {settle} 2n",
+        f"wrdata {name}.txt v(out) v(in)",
+    ])
+    text = deck(corner, f"{name} at {corner.name}", circuit(corner, code, "sine", amplitude), control)
+    (path,) = run(corner, name, text, [f"{name}.txt"])
+    data = read_wrdata(path)
+    return measure.harmonics(vector(data, "time", path), vector(data, "v(out)", path),
+                             TONE_HZ, count=5, periods=periods)
+
+
+def func(corner):
+    best, _, _ = search(corner, "func")
+    window = 2 / TONE_HZ
+    stop = 5e-6 + window
+    control = "\n".join([f"tran 1n {stop} 0 1n", "wrdata func.txt v(out) v(in)"])
+    text = deck(corner, f"func at {corner.name}",
+                circuit(corner, best, "power-up", (0.15, 0.05)), control)
+    (path,) = run(corner, "func", text, ["func.txt"])
+    data = read_wrdata(path)
+    time = vector(data, "time", path)
+    gains = {}
+    for label, frequency in (("pass", TONE_HZ), ("stop", STOP_TONE_HZ)):
+        output = measure.tone(time, vector(data, "v(out)", path), frequency, window)
+        source = measure.tone(time, vector(data, "v(in)", path), frequency, window)
+        gains[label] = 20 * np.log10(output / source)
+    figure("best_code", best)
+    figure("pass_db", gains["pass"])
+    figure("stop_db", gains["stop"])
+
+
+def loops(corner):
+    control = []
+    outputs = []
+    for probe in LOOP_PROBES:
+        node, voltage, current = probe_path(probe)
+        for run_name, source in (("v", voltage), ("i", current)):
+            control += [
+                f"alter @{source}[acmag] = 1",
+                "ac dec 20 10k 1g",
+                f"wrdata {probe}_{run_name}.txt v({node}) i({voltage})",
+                f"alter @{source}[acmag] = 0",
+                "destroy all",
+            ]
+            outputs.append(f"{probe}_{run_name}.txt")
+    text = deck(corner, f"loops at {corner.name}", circuit(corner, stimulus="quiet"),
+                "\n".join(control), probes=True)
+    run(corner, "loops", text, outputs)
+    for probe in LOOP_PROBES:
+        freq, gain = tian_file_pair(corner.folder / f"{probe}_v.txt", corner.folder / f"{probe}_i.txt")
+        ugf, margin = measure.phase_margin(freq, gain)
+        figure(f"pm_{probe}_deg", margin)
+        figure(f"ugf_{probe}_mhz", ugf / 1e6)
+
+
+def tian_file_pair(voltage_path, current_path):
+    """Loop gain from the two files of one probe: v(A) then the probe source's current."""
+    runs = []
+    for path in (voltage_path, current_path):
+        data = read_wrdata(path)
+        names = [name for name in data if name not in ("scale", "frequency")]
+        if len(names) != 2:
+            raise measure.MeasureError(f"{path}: expected v(A) and the probe current, found {names}")
+        runs.append((data["frequency"], data[names[0]], data[names[1]]))
+    (freq, v1, i1), (freq2, v2, i2) = runs
+    if freq.shape != freq2.shape or not np.allclose(freq, freq2):
+        raise measure.MeasureError("the two probe runs have different sweeps")
+    return freq, measure.tian_loop_gain(v1, i1, v2, i2)
+
+
+def idle(corner):
+    control = "\n".join(["tran 5n 10u 0 5n", "wrdata idle.txt i(vsupply)"])
+    text = deck(corner, f"idle at {corner.name}",
+                circuit(corner, stimulus="power-up", amplitude=(0, 0)), control)
+    (path,) = run(corner, "idle", text, ["idle.txt"])
+    data = read_wrdata(path)
+    time = vector(data, "time", path)
+    current = -vector(data, "i(vsupply)", path)
+    window = time >= 8e-6
+    if np.count_nonzero(window) < 10:
+        raise measure.MeasureError("too few points after start-up")
+    average = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+    figure("idd_ma", average * 1e3)
+
+
+BENCHES = {
+    "filter_ac": filter_ac,
+    "filter_noise": filter_noise,
+    "filter_thd": filter_thd,
+    "func": func,
+    "loops": loops,
+    "idle": idle,
+}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m athryx.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    name = arguments[0]
+    BENCHES[name](Corner(name))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,136 @@
+"""Decks for the whole-filter benches, and running them in ngspice.
+
+Under signoff the corner's models come from $SIGNOFF_HEADER and the leaf cells
+from $SIGNOFF_NETLIST. Run by hand, the same decks take the kit's typical
+corner and the leaf cells from cells/.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAF_CELLS = ("ccii", "buffer", "bias", "trimcap")
+PARENT_CELLS = ("integrator", "invamp", "athryx_lpf")
+KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# the conveyors' feedback inputs and the buffer's, as instance paths in the dut
+LOOP_PROBES = {
+    "ccii1": ("xintegrator1", "integrator"),
+    "ccii2": ("xintegrator2", "integrator"),
+    "ccii3": ("xinvamp", "invamp"),
+    "buffer": ("", "athryx_lpf"),
+}
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed or left out what the bench asked for."""
+
+
+class Corner:
+    """Where a bench runs and what it simulates with."""
+
+    def __init__(self, bench):
+        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        if "SIGNOFF_HEADER" in os.environ:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder.mkdir(parents=True, exist_ok=True)
+        else:
+            self.folder = ROOT / "build" / "run" / bench / self.name
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.header.write_text(
+                f".lib {KIT_LIBRARY} tt\n.temp 27\n.param vdd={self.vdd}\n"
+            )
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text(
+                "".join(f".include {ROOT / 'cells' / cell}.spice\n" for cell in LEAF_CELLS)
+            )
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+
+
+def parent_cells(probes=False):
+    """Text of the parent cells, with Tian probes at every follower's feedback input if asked."""
+    text = "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in PARENT_CELLS)
+    if probes:
+        for subckt in ("integrator", "invamp"):
+            text = _insert_probe(text, subckt, "ccii")
+        text = _insert_probe(text, "athryx_lpf", "buffer")
+    return text
+
+
+def _insert_probe(text, subckt, cell):
+    """Break the feedback join of one instance of cell in subckt and put a probe in it.
+
+    The feedback input is the fifth node of a ccii (XS) and of the buffer (FB).
+    The probe's sources start at ac 0, and the bench alters one at a time.
+    """
+    pattern = re.compile(rf"^(\.subckt {subckt}\b.*?^\.ends)", re.S | re.M | re.I)
+    match = pattern.search(text)
+    if not match:
+        raise SimulationError(f"no subckt {subckt} in the parent cells")
+    body = match.group(1)
+    lines = body.splitlines()
+    hits = [i for i, line in enumerate(lines) if line.split() and line.split()[-1] == cell
+            and line.lower().startswith("x")]
+    if len(hits) != 1:
+        raise SimulationError(f"expected one {cell} instance in {subckt}, found {len(hits)}")
+    tokens = lines[hits[0]].split()
+    driven = tokens[4]
+    tokens[5] = "feedback_probe"
+    lines[hits[0]] = " ".join(tokens)
+    lines[hits[0] + 1 : hits[0] + 1] = [
+        f"vprobe feedback_probe {driven} dc 0 ac 0",
+        "iprobe 0 feedback_probe dc 0 ac 0",
+    ]
+    return text[: match.start()] + "\n".join(lines) + text[match.end() :]
+
+
+def probe_path(probe):
+    """Hierarchical names of a probe's node and voltage source in the bench."""
+    instance, _ = LOOP_PROBES[probe]
+    prefix = f"xdut.{instance}." if instance else "xdut."
+    return prefix + "feedback_probe", f"v.{prefix}vprobe", f"i.{prefix}iprobe"
+
+
+def deck(corner, title, circuit, control, probes=False):
+    """A whole deck: models, leaf cells, parents, the bench circuit and its control block."""
+    return "\n".join([
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        parent_cells(probes),
+        circuit,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run(corner, name, text, outputs):
+    """Run one deck in the corner's folder and check that it wrote every output file."""
+    path = corner.folder / f"{name}.sp"
+    path.write_text(text)
+    for output in outputs:
+        (corner.folder / output).unlink(missing_ok=True)
+    log = corner.folder / f"{name}.log"
+    with log.open("w") as stream:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
+                                stdout=stream, stderr=subprocess.STDOUT)
+    errors = [line for line in log.read_text(errors="replace").splitlines()
+              if line.lower().startswith(("error", "fatal"))]
+    missing = [output for output in outputs if not (corner.folder / output).is_file()]
+    if result.returncode != 0 or errors or missing:
+        detail = "; ".join(errors[:3] + [f"no {output}" for output in missing[:3]])
+        raise SimulationError(f"{name} failed at {corner.name} (exit {result.returncode}): {detail}; see {log}")
+    return [corner.folder / output for output in outputs]

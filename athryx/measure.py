@@ -1,0 +1,217 @@
+"""Figures of merit taken from simulated responses.
+
+Frequencies are in hertz, impedances in ohms and responses complex unless a
+name says otherwise. Every function raises MeasureError where the data cannot
+give the figure, so that a bench fails instead of printing a guess.
+"""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The data does not contain what the figure needs."""
+
+
+def _checked(freq, *responses):
+    freq = np.asarray(freq, dtype=float)
+    if freq.ndim != 1 or freq.size < 2:
+        raise MeasureError("need a sweep of at least two frequencies")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError("frequencies must be positive and rising")
+    arrays = [np.asarray(r) for r in responses]
+    for array in arrays:
+        if array.shape != freq.shape:
+            raise MeasureError("response and frequency lengths differ")
+        if not np.all(np.isfinite(array)):
+            raise MeasureError("response holds a value that is not finite")
+    return (freq, *arrays)
+
+
+def at_frequency(freq, response, target):
+    """A complex response at one frequency, interpolated in log frequency."""
+    freq, response = _checked(freq, response)
+    if not freq[0] <= target <= freq[-1]:
+        raise MeasureError(f"{target:g} Hz lies outside the sweep")
+    logf = np.log10(freq)
+    magnitude = np.interp(np.log10(target), logf, np.log(np.abs(response)))
+    phase = np.interp(np.log10(target), logf, np.unwrap(np.angle(response)))
+    return np.exp(magnitude + 1j * phase)
+
+
+def gain_db(freq, response, target):
+    return 20 * np.log10(abs(at_frequency(freq, response, target)))
+
+
+def cutoff(freq, response, drop_db=3.0103):
+    """First frequency where the gain falls drop_db below its value at the sweep's start."""
+    freq, response = _checked(freq, response)
+    level = 20 * np.log10(np.abs(response))
+    relative = level - level[0]
+    below = np.nonzero(relative <= -drop_db)[0]
+    if below.size == 0:
+        raise MeasureError("the response never falls by 3 dB inside the sweep")
+    index = below[0]
+    if index == 0:
+        raise MeasureError("the response starts below its own reference")
+    logf = np.log10(freq[index - 1 : index + 1])
+    span = relative[index - 1 : index + 1]
+    fraction = (-drop_db - span[0]) / (span[1] - span[0])
+    return 10 ** (logf[0] + fraction * (logf[1] - logf[0]))
+
+
+def butterworth_deviation_db(freq, response, fc, low=100e3, high=2e6):
+    """Largest gain error against a second-order Butterworth scaled to fc, low to high.
+
+    Gains are taken relative to the sweep's first point, as for the cutoff.
+    """
+    freq, response = _checked(freq, response)
+    if fc <= 0:
+        raise MeasureError("cutoff must be positive")
+    if freq[0] > low or freq[-1] < high:
+        raise MeasureError("the sweep does not span the band compared")
+    band = (freq >= low) & (freq <= high)
+    level = 20 * np.log10(np.abs(response))
+    relative = level[band] - level[0]
+    ideal = -10 * np.log10(1 + (freq[band] / fc) ** 4)
+    return float(np.max(np.abs(relative - ideal)))
+
+
+def x_impedance(total, resistor):
+    """Zx from the impedance at X with R in place and from R alone.
+
+    R is taken off as a complex parallel admittance, so its own capacitance to
+    the substrate leaves the result too.
+    """
+    total = np.asarray(total, dtype=complex)
+    resistor = np.asarray(resistor, dtype=complex)
+    admittance = 1 / total - 1 / resistor
+    if np.any(admittance == 0):
+        raise MeasureError("the conveyor adds no admittance to R")
+    return 1 / admittance
+
+
+def tian_loop_gain(v_run1, i_run1, v_run2, i_run2):
+    """Loop gain from Tian's two injections, positive for negative feedback.
+
+    The probe is a voltage source from the amplifier-input side A (+) to the
+    driven side B, and a current source into A. Run 1 drives the voltage source,
+    run 2 the current source; each gives v(A) and the source's current.
+    """
+    v1, i1, v2, i2 = (np.asarray(x, dtype=complex) for x in (v_run1, i_run1, v_run2, i_run2))
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def phase_margin(freq, loop_gain):
+    """Unity-gain frequency and phase margin of a loop gain.
+
+    Every crossing of 1 going down counts, and the one with the least margin is
+    returned. A follower measured inside the filter sees the outer loop too, so
+    its loop gain can start below 1 and rise through 1 near the filter's cutoff;
+    rising crossings carry no margin. The phase is taken in (-360, 0] degrees.
+    """
+    freq, loop_gain = _checked(freq, loop_gain)
+    magnitude = np.abs(loop_gain)
+    crossings = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if crossings.size == 0:
+        raise MeasureError("loop gain never falls through 1 inside the sweep")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    worst = None
+    for index in crossings:
+        logf = np.log10(freq[index : index + 2])
+        logm = np.log10(magnitude[index : index + 2])
+        fraction = logm[0] / (logm[0] - logm[1])
+        ugf = 10 ** (logf[0] + fraction * (logf[1] - logf[0]))
+        angle = phase[index] + fraction * (phase[index + 1] - phase[index])
+        angle -= 360.0 * np.ceil(angle / 360.0)
+        margin = 180.0 + angle
+        if worst is None or margin < worst[1]:
+            worst = (ugf, margin)
+    return worst
+
+
+def harmonics(time, signal, fundamental, count=5, periods=None):
+    """Amplitudes of harmonics 1 to count over the last whole periods of a transient.
+
+    The record is resampled on a uniform grid, and each harmonic is projected
+    on its sine and cosine, so the window holds a whole number of periods.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 16:
+        raise MeasureError("need matching time and signal arrays")
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(signal)):
+        raise MeasureError("time must rise and the signal be finite")
+    period = 1.0 / fundamental
+    available = int(np.floor((time[-1] - time[0]) / period + 1e-9))
+    if periods is None:
+        periods = available
+    if periods < 1 or periods > available:
+        raise MeasureError(f"the record holds {available} whole periods, {periods} asked")
+    points = 64 * count * periods
+    start = time[-1] - periods * period
+    grid = start + np.arange(points) * (periods * period / points)
+    samples = np.interp(grid, time, signal)
+    phase = 2 * np.pi * fundamental * (grid - start)
+    amplitudes = []
+    for order in range(1, count + 1):
+        cosine = 2 * np.mean(samples * np.cos(order * phase))
+        sine = 2 * np.mean(samples * np.sin(order * phase))
+        amplitudes.append(np.hypot(cosine, sine))
+    return np.array(amplitudes)
+
+
+def tone(time, signal, frequency, window):
+    """Amplitude of one tone over the last window of a transient.
+
+    The window must hold whole periods of every tone present, so that they do
+    not leak into each other.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 16:
+        raise MeasureError("need matching time and signal arrays")
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(signal)):
+        raise MeasureError("time must rise and the signal be finite")
+    if window <= 0 or time[-1] - time[0] < window * (1 - 1e-9):
+        raise MeasureError("the record is shorter than the window")
+    points = max(4096, int(64 * frequency * window))
+    start = time[-1] - window
+    grid = start + np.arange(points) * (window / points)
+    samples = np.interp(grid, time, signal)
+    phase = 2 * np.pi * frequency * (grid - start)
+    return np.hypot(2 * np.mean(samples * np.cos(phase)), 2 * np.mean(samples * np.sin(phase)))
+
+
+def thd_db(amplitudes):
+    """Total harmonic distortion from harmonic amplitudes, the fundamental first."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes.size < 2 or amplitudes[0] <= 0:
+        raise MeasureError("need a fundamental and at least one harmonic")
+    return 10 * np.log10(np.sum(amplitudes[1:] ** 2) / amplitudes[0] ** 2)
+
+
+def best_code(cutoffs, target):
+    """The trim code whose cutoff lies nearest the target; a tie goes to the lower code.
+
+    cutoffs maps each code to its cutoff, or to None where the response gave none.
+    """
+    if not cutoffs:
+        raise MeasureError("no trim code was measured")
+    usable = {code: fc for code, fc in cutoffs.items() if fc is not None and np.isfinite(fc)}
+    if not usable:
+        raise MeasureError("no trim code gave a cutoff")
+    return min(usable, key=lambda code: (abs(usable[code] - target), code))
+
+
+def model_cutoff_error_pct(transistor_cutoffs, model_cutoffs, target):
+    """Cutoff error of the model against the transistors, in percent.
+
+    Both are taken at the transistors' best code. Comparing each at its own best
+    code would add a whole trim step wherever the two pick neighbouring codes.
+    """
+    code = best_code(transistor_cutoffs, target)
+    model = model_cutoffs.get(code)
+    if model is None or not np.isfinite(model):
+        raise MeasureError(f"the model gave no cutoff at code {code}")
+    return 100 * abs(model - transistor_cutoffs[code]) / transistor_cutoffs[code]
+

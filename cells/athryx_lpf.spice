@@ -1,0 +1,23 @@
+.subckt athryx_lpf VDD VSS VCM IN OUT TRIM0 TRIM1 TRIM2
+
+* input integrator, c1 = sqrt 2 c2
+xintegrator1 VDD VSS VCM IN n1 iba1 ibb1 TRIM0 TRIM1 TRIM2 integrator rlength=22.01 cnom=42.4
+
+* second integrator, r2 = r / sqrt 2
+xintegrator2 VDD VSS VCM n1 n2 iba2 ibb2 TRIM0 TRIM1 TRIM2 integrator rlength=15.19 cnom=30
+
+* loop closure into n1
+xinvamp VDD VSS VCM OUT n1 iba3 ibb3 invamp rlength=22.01
+
+* damping at n2, q = rq / r
+xrq n2 VCM VSS sky130_fd_pr__res_high_po w=2.85 l=14.11
+
+xbuffer VDD VSS n2 OUT OUT ibuf buffer
+
+xbias VDD VSS VCM iba1 ibb1 iba2 ibb2 iba3 ibb3 ibuf bias
+
+* wire estimates
+cw_n1 n1 VSS 80f
+cw_n2 n2 VSS 80f
+cw_out OUT VSS 40f
+.ends athryx_lpf

@@ -1,0 +1,59 @@
+Design notes
+============
+
+Failures met while the first cut was built, each with its cause and the fix taken. Figures
+name the bench and corner that showed them; all are schematic simulations.
+
+Conveyor
+--------
+
+CONVEYOR_NOTES
+
+Output buffer
+-------------
+
+- The loop probe first read a positive loop gain of -349 at DC. The bench's source
+  returned to the VCM node, which OUT moves through R3 and VCM's 10 ohm, and that closed a
+  second loop around INP. The source now returns to the mid-rail source itself.
+- Plain pfet_01v8 (|Vth| about 1.0 V) left the folding sources in triode with 0.13 V across
+  them. Every PMOS in the buffer is pfet_01v8_lvt.
+- A small NMOS mirror at the bottom of the fold (W/L 2/1) gave 15 nV/rtHz, 7 nV of it
+  flicker at 1 MHz, and degenerating it enough would have pulled its pole under the
+  unity-gain frequency. The mirror moved to the degenerated PMOS folding sources and the
+  bottom devices became plain degenerated sinks (10 nV/rtHz).
+- A 5 uA PMOS reference lowered the output source's current by 4% through drain-voltage
+  mismatch, and the class-A margin at ss_cold fell to 1.31. The reference is 10 uA.
+
+Bias
+----
+
+- pfet_01v8 needs 1.2 V of VSG at 5 uA, which leaves no headroom at 1.62 V. Every mirror
+  PMOS is pfet_01v8_lvt.
+- A simple mirror from the core's PMOS diode gave 8% output error because the diode's VSD
+  differs from the outputs'. The core pair is cascoded with the outputs' units and bias line.
+- With a regular-Vt pull-up, the 10 ms ramp started the core from leakage before the
+  start-up device conducted (near 1 V of VDD). The pull-up and the start-up NMOS are low-Vt.
+- Start-up took 3.5 us at tt with large gate-filter capacitors and long cascodes. The
+  filters went to 0.3 to 0.5 pF with larger resistors and the cascodes to L = 0.5 um: 1.4 us.
+- A 40 kohm nulling resistor left the V/R loop at -4 dB at 100 MHz. It is 20 kohm (about
+  1/gm): 84 to 96 degrees of margin.
+- The constant-gm outputs moved 2.4% for a 10% supply change through the drain of the
+  multiplier's large NMOS. An NMOS cascode gated from the reference voltage cut it to 0.5%.
+- An `op` after a ramped transient settled in the zero-current state, because the ramp
+  source is 0 V at t = 0. Operating-point figures are taken from the transient's last point.
+
+Trim bank and filter
+--------------------
+
+- With 20 um hold devices on the off units, the whole filter had no operating point at
+  ss_cold (singular matrix at the hold device's drain, gmin and source stepping failed). A
+  12 um device converges at every corner and still costs the node under 1% of its admittance.
+- The conveyors' loop gains measured inside the filter start below 1 at low frequency,
+  because the filter's own loop passes through each probe, and rise through 1 near the
+  cutoff. The phase margin is therefore taken at the falling crossings only, the worst of
+  them.
+- ngspice names a MOSFET's noise totals with dots (onoise_total.m...) and a resistor's with
+  underscores (onoise_total_r...). The first contributor list showed resistors only and
+  missed four fifths of the noise; both forms are read now.
+
+FILTER_NOTES

@@ -1,0 +1,284 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from athryx import measure, post
+from athryx.benches import _device_totals, tian_file_pair
+from athryx.spicedata import DataError, read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+
+
+def simulate(case, tmp_path):
+    """Run one of the known networks in tests/cases and return its folder."""
+    shutil.copy(CASES / case, tmp_path / case)
+    result = subprocess.run(["ngspice", "-b", case], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return tmp_path
+
+
+def response(path, output="v(out)"):
+    data = read_wrdata(path)
+    return data["frequency"], data[output] / data["v(in)"]
+
+
+# cutoff and gain
+
+def test_rc_cutoff(tmp_path):
+    folder = simulate("rc_lowpass.sp", tmp_path)
+    freq, h = response(folder / "ac.txt")
+    expected = 1 / (2 * np.pi * 1e3 * 1e-9)
+    assert measure.cutoff(freq, h) == pytest.approx(expected, rel=2e-3)
+    assert measure.gain_db(freq, h, expected) == pytest.approx(-3.0103, abs=0.01)
+    assert measure.gain_db(freq, h, 10e3) == pytest.approx(-10 * np.log10(1 + (10e3 / expected) ** 2), abs=1e-3)
+
+
+def test_butterworth_cutoff_and_deviation(tmp_path):
+    folder = simulate("butterworth.sp", tmp_path)
+    freq, flat = response(folder / "flat.txt")
+    fc = measure.cutoff(freq, flat)
+    assert fc == pytest.approx(2.0e6, rel=2e-3)
+    assert measure.butterworth_deviation_db(freq, flat, fc) < 0.02
+
+    freq, peaked = response(folder / "peaked.txt", "v(peak)")
+    fc_peaked = measure.cutoff(freq, peaked)
+    # q = 1: |h|^2 = 1 / ((1 - x^2)^2 + x^2) falls to 1/2 at x^2 = (1 + sqrt 5) / 2
+    assert fc_peaked == pytest.approx(2.0e6 * np.sqrt((1 + np.sqrt(5)) / 2), rel=2e-3)
+    deviation = measure.butterworth_deviation_db(freq, peaked, fc_peaked)
+    band = (freq >= 100e3) & (freq <= 2e6)
+    x = freq[band] / 2.0e6
+    exact = -10 * np.log10((1 - x**2) ** 2 + x**2) + 10 * np.log10(1 + (freq[band] / fc_peaked) ** 4)
+    assert deviation == pytest.approx(np.max(np.abs(exact)), rel=0.02)
+    assert deviation > 1.0
+
+
+def test_cutoff_needs_a_fall():
+    freq = np.logspace(3, 6, 31)
+    with pytest.raises(measure.MeasureError):
+        measure.cutoff(freq, np.ones_like(freq, dtype=complex))
+
+
+def test_cutoff_rejects_bad_sweeps():
+    freq = np.logspace(3, 6, 31)
+    h = 1 / (1 + 1j * freq / 1e5)
+    with pytest.raises(measure.MeasureError):
+        measure.cutoff(freq[::-1], h)
+    with pytest.raises(measure.MeasureError):
+        measure.cutoff(freq[:-1], h)
+    broken = h.copy()
+    broken[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.cutoff(freq, broken)
+
+
+# x-port impedance
+
+def test_x_impedance_deembedding(tmp_path):
+    folder = simulate("zx_network.sp", tmp_path)
+    omega = 2 * np.pi * 2e6
+    tail = 50 / (1 + 1j * omega * 50 * 1e-9)
+    for condition, series in (("zero", 30), ("plus", 60), ("minus", 45)):
+        (at_2m,) = post.x_impedances(folder / f"zx_{condition}.txt", (2e6,))
+        assert at_2m == pytest.approx(abs(series + tail), rel=2e-3)
+
+
+def test_zx_takes_the_worst_condition_in_either_order(tmp_path, capsys):
+    folder = simulate("zx_network.sp", tmp_path)
+    post.ccii_zx(folder)
+    first = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(first["zx_2mhz_ohm"]) == pytest.approx(float(first["zx_2mhz_plus_ohm"]))
+
+    (folder / "zx_plus.txt").rename(folder / "swap.txt")
+    (folder / "zx_zero.txt").rename(folder / "zx_plus.txt")
+    (folder / "swap.txt").rename(folder / "zx_zero.txt")
+    post.ccii_zx(folder)
+    second = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(second["zx_2mhz_ohm"]) == pytest.approx(float(first["zx_2mhz_ohm"]))
+    assert float(second["zx_2mhz_ohm"]) == pytest.approx(float(second["zx_2mhz_zero_ohm"]))
+
+
+def test_zx_without_the_resistor_is_not_zx():
+    z_total = np.array([100 + 10j])
+    z_resistor = np.array([2650 + 0j])
+    zx = measure.x_impedance(z_total, z_resistor)
+    assert abs(zx[0]) > abs(z_total[0])
+    assert measure.x_impedance(zx, z_resistor)[0] != pytest.approx(z_total[0])
+
+
+def test_zx_missing_condition_fails(tmp_path):
+    folder = simulate("zx_network.sp", tmp_path)
+    (folder / "zx_minus.txt").unlink()
+    with pytest.raises(DataError):
+        post.ccii_zx(folder)
+
+
+# distortion
+
+def test_thd_of_known_tones(tmp_path):
+    folder = simulate("tones.sp", tmp_path)
+    data = read_wrdata(folder / "tran.txt")
+    amplitudes = measure.harmonics(data["time"], data["v(out)"], 200e3, count=5, periods=4)
+    pole = 1 / (2 * np.pi * 1e3 * 100e-12)
+    gain = [1 / abs(1 + 1j * k * 200e3 / pole) for k in (1, 2, 3)]
+    assert amplitudes[0] == pytest.approx(0.2 * gain[0], rel=2e-3)
+    assert amplitudes[1] == pytest.approx(0.002 * gain[1], rel=0.01)
+    assert amplitudes[2] == pytest.approx(0.001 * gain[2], rel=0.01)
+    expected = 10 * np.log10(((0.002 * gain[1]) ** 2 + (0.001 * gain[2]) ** 2) / (0.2 * gain[0]) ** 2)
+    assert measure.thd_db(amplitudes) == pytest.approx(expected, abs=0.05)
+
+
+def test_thd_ignores_harmonic_sign_and_catches_a_doubled_harmonic():
+    time = np.linspace(0, 20e-6, 20001)
+    tone = 0.2 * np.sin(2 * np.pi * 200e3 * time)
+    plus = tone + 0.002 * np.sin(2 * np.pi * 400e3 * time)
+    minus = tone - 0.002 * np.sin(2 * np.pi * 400e3 * time)
+    doubled = tone + 0.004 * np.sin(2 * np.pi * 400e3 * time)
+    thd = [measure.thd_db(measure.harmonics(time, v, 200e3)) for v in (plus, minus, doubled)]
+    assert thd[0] == pytest.approx(-40.0, abs=0.01)
+    assert thd[1] == pytest.approx(thd[0], abs=0.01)
+    assert thd[2] == pytest.approx(thd[0] + 6.02, abs=0.02)
+
+
+def test_harmonics_need_whole_periods():
+    time = np.linspace(0, 4e-6, 4001)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics(time, np.sin(2 * np.pi * 200e3 * time), 200e3)
+
+
+def test_tone_separates_two_tones():
+    time = np.linspace(0, 10e-6, 100001)
+    signal = 0.15 * np.sin(2 * np.pi * 200e3 * time) + 0.05 * np.cos(2 * np.pi * 10e6 * time)
+    assert measure.tone(time, signal, 200e3, 10e-6) == pytest.approx(0.15, rel=1e-3)
+    assert measure.tone(time, signal, 10e6, 10e-6) == pytest.approx(0.05, rel=1e-3)
+
+
+# loop gain
+
+def known_loop(freq):
+    s = 2j * np.pi * freq
+    stage_one = 1e-3 * 100e3 / (1 + s * 100e3 * 159.15e-12)
+    node = 1 / (1 / 100e3 + s * 0.3183e-12 + 1 / 100e3 + s * 1e-12)
+    return stage_one * 1e-4 * node
+
+
+def test_tian_loop_gain_of_a_known_loop(tmp_path):
+    folder = simulate("loop.sp", tmp_path)
+    freq, gain = tian_file_pair(folder / "loop_v.txt", folder / "loop_i.txt")
+    expected = known_loop(freq)
+    assert np.max(np.abs(gain / expected - 1)) < 1e-4
+
+    ugf, margin = measure.phase_margin(freq, gain)
+    dense = np.logspace(2, 9, 200001)
+    exact = known_loop(dense)
+    index = np.argmin(np.abs(np.abs(exact) - 1))
+    assert ugf == pytest.approx(dense[index], rel=5e-3)
+    assert margin == pytest.approx(180 + np.degrees(np.angle(exact[index])), abs=0.3)
+
+
+def test_tian_sign_against_a_positive_loop():
+    freq = np.logspace(3, 8, 101)
+    gain = known_loop(freq)
+    ugf, margin = measure.phase_margin(freq, gain)
+    flipped_ugf, flipped = measure.phase_margin(freq, -gain)
+    assert flipped_ugf == pytest.approx(ugf)
+    assert flipped == pytest.approx(margin - 180, abs=1e-6)
+
+
+def test_phase_margin_takes_the_worst_falling_crossing():
+    freq = np.logspace(3, 9, 601)
+    s = 2j * np.pi * freq
+    # below 1 at the start, rising through 1, then a follower-like fall
+    rising = (s / (2 * np.pi * 1e5)) ** 2 / (1 + s / (2 * np.pi * 1e6)) ** 2
+    follower = 1e3 / ((1 + s / (2 * np.pi * 1e5)) * (1 + s / (2 * np.pi * 2e8)))
+    loop = rising * follower / (1 + rising)
+    ugf, margin = measure.phase_margin(freq, loop)
+    assert ugf > 10e6
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, 0.5 * np.ones_like(freq, dtype=complex))
+
+
+def test_tian_files_must_pair(tmp_path):
+    folder = simulate("loop.sp", tmp_path)
+    text = (folder / "loop_i.txt").read_text().splitlines()
+    (folder / "loop_i.txt").write_text("\n".join(text[:-5]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        tian_file_pair(folder / "loop_v.txt", folder / "loop_i.txt")
+
+
+# trim search
+
+def test_best_code_in_both_orders():
+    rising = {0: 1.70e6, 1: 1.85e6, 2: 1.97e6, 3: 2.06e6, 4: 2.20e6}
+    falling = {code: fc for code, fc in zip(range(5), reversed(list(rising.values())))}
+    assert measure.best_code(rising, 2.0e6) == 2
+    assert measure.best_code(falling, 2.0e6) == 2
+    assert measure.best_code({0: 1.9e6, 1: 2.1e6}, 2.0e6) == 0
+
+
+def test_best_code_skips_codes_without_a_cutoff():
+    assert measure.best_code({0: None, 1: 2.3e6, 2: 1.95e6}, 2.0e6) == 2
+    with pytest.raises(measure.MeasureError):
+        measure.best_code({0: None, 1: None}, 2.0e6)
+    with pytest.raises(measure.MeasureError):
+        measure.best_code({}, 2.0e6)
+
+
+def test_model_error_at_the_transistors_best_code():
+    # the best code sits at a step boundary: 1.995 and 2.075 mhz against 2.0
+    transistors = {3: 1.995e6, 4: 2.075e6, 2: 1.925e6}
+    model_high = {code: fc * 1.007 for code, fc in transistors.items()}
+    model_low = {code: fc * 0.997 for code, fc in transistors.items()}
+    assert measure.model_cutoff_error_pct(transistors, model_high, 2.0e6) == pytest.approx(0.7, abs=1e-9)
+    assert measure.model_cutoff_error_pct(transistors, model_low, 2.0e6) == pytest.approx(0.3, abs=1e-9)
+    # the other way round the reference is the model's table, so the errors are relative to it
+    assert measure.model_cutoff_error_pct(model_high, transistors, 2.0e6) == pytest.approx(100 * 0.007 / 1.007)
+    assert measure.model_cutoff_error_pct(model_low, transistors, 2.0e6) == pytest.approx(100 * 0.003 / 0.997)
+    with pytest.raises(measure.MeasureError):
+        measure.model_cutoff_error_pct(transistors, {4: 2.0e6}, 2.0e6)
+
+
+# simulator output files
+
+def test_wrdata_complex_and_real(tmp_path):
+    folder = simulate("rc_lowpass.sp", tmp_path)
+    data = read_wrdata(folder / "ac.txt")
+    assert np.iscomplexobj(data["v(out)"])
+    assert data["frequency"][0] == pytest.approx(100)
+
+
+def test_wrdata_missing_and_garbled(tmp_path):
+    with pytest.raises(DataError):
+        read_wrdata(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" frequency v(out) v(out)\n 1.0 0.5 0.1\n 2.0 nonsense 0.2\n")
+    with pytest.raises(DataError):
+        read_wrdata(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text(" frequency v(out) v(out)\n 1.0 0.5\n")
+    with pytest.raises(DataError):
+        read_wrdata(short)
+    headless = tmp_path / "headless.txt"
+    headless.write_text(" 1.0 0.5 0.1\n 2.0 0.4 0.2\n")
+    with pytest.raises(DataError):
+        read_wrdata(headless)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(DataError):
+        read_wrdata(empty)
+
+
+def test_noise_device_totals():
+    totals = {
+        "onoise_total": np.array([3.0]),
+        "onoise_total_r.xdut.xr.rbody": np.array([2.0]),
+        "onoise_total_r.xdut.xr.rbody_thermal": np.array([2.0]),
+        "onoise_total_r.xdut.xr.rbody_1overf": np.array([0.0]),
+        "onoise_total.m.xdut.xm1.msky130_fd_pr__nfet_01v8": np.array([1.0]),
+        "onoise_total.m.xdut.xm1.msky130_fd_pr__nfet_01v8.id": np.array([0.9]),
+        "onoise_total.m.xdut.xm1.msky130_fd_pr__nfet_01v8.1overf": np.array([0.4]),
+    }
+    assert _device_totals(totals) == {"r.xdut.xr.rbody": 2.0, "m.xdut.xm1.msky130_fd_pr__nfet_01v8": 1.0}
+
