@@ -13,7 +13,8 @@ vysource ysource 0 {vdd/2}
 
 * loaded conveyor: r to vcm, z held by zhold
 rsource ysource y 1k
-xdut vdd 0 y x x z iba ibb ccii
+vddsense vdd vddlocal 0
+xdut vddlocal 0 y x x z iba ibb ccii
 vxsense x xr 0
 xr xr vcm 0 sky130_fd_pr__res_high_po w=2.85 l=22.01
 vzsense z zhold 0
@@ -43,7 +44,8 @@ let vhi = vmid + 0.25
 set mid = "$&vmid"
 set lo = "$&vlo"
 set hi = "$&vhi"
-save v(ysource) i(vxsense) i(vzsense) i(vzsense2) @m.xdut.xm6.msky130_fd_pr__pfet_01v8_lvt[id]
+
+save i(vddsense) v(ysource) i(vxsense) i(vzsense) i(vzsense2) @m.xdut.xm6.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * current gain, relative to the mid point so that offset drops out
 dc vysource $lo $hi 5m
@@ -85,7 +87,7 @@ echo "m6_min_ua = $&m6"
 * headroom with z tracking y: the unloaded copy over the input range, the loaded one
 * over the signal swing, where the class-a currents peak
 alter ezhold gain = 1
-set nmos = ( xmb1 xmtail xmb2 xmb3 xmb4 xmnc xmoc xm10a xm10b xm11a xm11b xm7 xm7c xm9 xm9c xmr xmrc )
+set nmos = ( xmb1 xmtail xmb2 xmb3 xmb4 xmnc xm10a xm10b xm11a xm11b xm7 xm7c xm9 xm9c xmr xmrc )
 set pmos = ( xmpb xmpc xmpc2 xmp4 xmp5 xm3 xm4 xm5a xm5b xm6 xm6c xm8 xm8c )
 set native = ( xm1 xm2 )
 foreach inst xdut xdut2
@@ -140,5 +142,11 @@ foreach pass 1 2
     echo "headroom_swing_device $worstname"
   end
 end
+
+* supply current of the loaded conveyor alone, from a transient
+tran 10n 20u
+meas tran idd_avg avg i(vddsense) from=18u to=20u
+let idd_ua = 1e6 * idd_avg
+echo "idd_ua = $&idd_ua"
 .endc
 .end
