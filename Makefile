@@ -32,4 +32,4 @@ signoff: deps
 
 # one bench at one corner while designing
 sim: deps
-	signoff sim signoff/athryx.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/athryx.toml $(BENCH) --corner $(CORNER) --samples 0

@@ -12,7 +12,7 @@ vmeter vdd vddb 0
 ecm vcmsrc 0 vdd 0 0.5
 rcm vcmsrc vcm 10
 
-xbias vddb 0 vcm iba1 ibb1 iba2 ibb2 iba3 ibb3 ibuf bias
+xbias vddb 0 iba1 ibb1 iba2 ibb2 iba3 ibb3 ibuf bias
 
 * loads as in the filter
 xccii1 vdd 0 vcm x1 x1 vcm iba1 ibb1 ccii

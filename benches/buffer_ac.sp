@@ -12,7 +12,7 @@ vref vref 0 {vcm}
 rref vref vcm 10
 
 * bias, with the unused outputs in stand-in terminations
-xbias vddb 0 vcm iba1 ibb1 iba2 ibb2 iba3 ibb3 ibuf bias
+xbias vddb 0 iba1 ibb1 iba2 ibb2 iba3 ibb3 ibuf bias
 xta1 iba1 iba1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xta2 iba2 iba2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xta3 iba3 iba3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -44,7 +44,7 @@ cadc adc 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save out inp fb i(vdd) i(vprobe_buffer) inoise_spectrum onoise_spectrum
+save out inp fb i(vdd) i(vprobe_buffer) inoise_spectrum onoise_spectrum inoise_total onoise_total
 
 * loop gain, voltage then current injection
 ac dec 40 10k 1g
@@ -80,6 +80,12 @@ noise v(out) vin lin 1 1meg 1meg
 let vn_1mhz_nv = inoise_spectrum*1e9
 print vn_1mhz_nv
 
+* output noise over the filter's band
+* the source resistor is noiseless, so this is the follower's own noise with its loads
+noise v(out) vin dec 40 1k 10meg
+let vn_int_uvrms = onoise_total*1e6
+print vn_int_uvrms
+
 * idle current before the tone
 tran 2n 25u 0 2n
 meas tran idd_avg avg i(vdd) from=3u to=5u
@@ -99,5 +105,14 @@ let h4 = mean(y*cos(4*w*t))^2 + mean(y*sin(4*w*t))^2
 let h5 = mean(y*cos(5*w*t))^2 + mean(y*sin(5*w*t))^2
 let thd_db = 10*log10((h2 + h3 + h4 + h5)/p1)
 print thd_db
+
+* class-a margin at the positive peak
+* m10 sources the load current and m9 takes the rest, so their difference is the load's
+alter vin dc=0.2
+op
+let i_source = @m.xbuf.xm10.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_sink = @m.xbuf.xm9.msky130_fd_pr__nfet_01v8[id]
+let class_a_margin = i_source/(i_source - i_sink)
+print class_a_margin
 .endc
 .end

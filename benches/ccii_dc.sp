@@ -28,7 +28,7 @@ xdut2 vdd 0 y2 x2 x2 z2 iba3 ibb3 ccii
 vzsense2 z2 zhold 0
 
 * bias and its other outputs
-xbias vdd 0 vcm iba ibb iba2 ibb2 iba3 ibb3 ibuf bias
+xbias vdd 0 iba ibb iba2 ibb2 iba3 ibb3 ibuf bias
 xla2 iba2 iba2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlb2 ibb2 ibb2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlu ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

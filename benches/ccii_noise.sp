@@ -23,6 +23,10 @@ ibb vdd ibb 10u
 * reference 4kT/R at the run temperature
 rref ref 0 2.65k
 
+* the filter's poly resistor on its own, to show that the kit's model makes thermal noise
+xrpoly poly 0 0 sky130_fd_pr__res_high_po w=2.85 l=22.01
+ipoly 0 poly dc 1u ac 0
+
 .control
 set num_threads=1
 option numdgt=7
@@ -60,5 +64,15 @@ let vin = 1e9 * inoise_spectrum[60]
 let vin1k = 1e9 * inoise_spectrum[0]
 echo "vn_in_1mhz_nv = $&vin"
 echo "vn_in_1khz_nv = $&vin1k"
+
+* noise7: the poly resistor's open-circuit noise against 4kT R of its own dc resistance
+op
+let rpoly = v(poly) / 1u
+set rpoly = "$&rpoly"
+noise v(poly) ipoly dec 20 1k 10meg
+setplot noise7
+let ratio = onoise_spectrum[60]^2 / ($unit * 2650 * $rpoly)
+echo "poly_r_ohm = $rpoly"
+echo "poly_noise_over_4ktr = $&ratio"
 .endc
 .end

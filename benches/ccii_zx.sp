@@ -24,7 +24,7 @@ iforce 0 x dc 0 ac 1
 ilone 0 lone dc 0 ac 1
 
 * bias and its other outputs
-xbias vdd 0 vcm iba ibb iba2 ibb2 iba3 ibb3 ibuf bias
+xbias vdd 0 iba ibb iba2 ibb2 iba3 ibb3 ibuf bias
 xla2 iba2 iba2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlb2 ibb2 ibb2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xla3 iba3 iba3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -64,7 +64,7 @@ foreach name zero plus minus
   meas ac zx200k find zxmag at=200e3
   set zx = "$&zx2m"
   set zx200 = "$&zx200k"
-  echo "zx_2mhz_{$name}_ohm = $zx"
+  echo "zx_2mhz_{$name}_est_ohm = $zx"
   setplot const
   if $zx gt worst
     let worst = $zx

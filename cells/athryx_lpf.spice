@@ -14,7 +14,7 @@ xrq n2 VCM VSS sky130_fd_pr__res_high_po w=2.85 l=14.11
 
 xbuffer VDD VSS n2 OUT OUT ibuf buffer
 
-xbias VDD VSS VCM iba1 ibb1 iba2 ibb2 iba3 ibb3 ibuf bias
+xbias VDD VSS iba1 ibb1 iba2 ibb2 iba3 ibb3 ibuf bias
 
 * wire estimates
 cw_n1 n1 VSS 80f

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS VCM IBA1 IBB1 IBA2 IBB2 IBA3 IBB3 IBUF
+.subckt bias VDD VSS IBA1 IBB1 IBA2 IBB2 IBA3 IBB3 IBUF
 
 * beta multiplier
 xmn1 vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA near strong inversion, long for low gds
