@@ -81,7 +81,7 @@ let vn_1mhz_nv = inoise_spectrum*1e9
 print vn_1mhz_nv
 
 * output noise over the filter's band
-* the source resistor is noiseless, so this is the follower's own noise with its loads
+* the source resistor is noiseless, so this is the follower's own noise with its bias and loads
 noise v(out) vin dec 40 1k 10meg
 let vn_int_uvrms = onoise_total*1e6
 print vn_int_uvrms

@@ -2,41 +2,55 @@
 
 * bias references
 xmb1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit 10 uA termination, long for matching
-xmb2 vbp IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1x unit into the pmos reference
-xmb3 vbp vbp sref VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; pmos reference, vov near 0.2 V like m10
-xrref VDD sref VSS sky130_fd_pr__res_high_po w=1.41 l=85.5 ; 20k, 0.2 V drop, 15x r10
 xmb4 vcp IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quarter unit for the cascode bias
-xmb5 vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; narrow diode, sets f1 and f2 about 0.5 V below VDD
-xmb7 vbn vbp s7b VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; half of mb3
-xr7b VDD s7b VSS sky130_fd_pr__res_high_po w=1.41 l=172 ; 40k, twice rref
-xmb6 vbn vbn s6b VSS sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; half of m7 and m8
-xr6b s6b VSS VSS sky130_fd_pr__res_high_po w=0.69 l=83.8 ; 40k, twice r7
+xmb5 vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1.8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; narrow diode, length splits the fold headroom between m3 and m5 at ff_hot
+xmb7 vbn vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1.8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of mb5, so the sinks follow the pair's constant-gm current
+xmb6 vbn vbn s6b VSS sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a sixth of m7 and m8
+xr6b s6b VSS VSS sky130_fd_pr__res_high_po w=0.69 l=168.49 ; 80k, six times r7
+
+* output source reference
+* xmb2 is a native device on the ib diode, so its current is the gap between the two
+* thresholds over xrb2. The gap grows at the slow and cold corners where the constant-gm
+* current falls, so m10 stays between 1.5 and 1.9 times the peak load current over the corners.
+xmb2 vbp IB sb2 VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; native, 5 uA at tt, the longest l the model covers
+xrb2 sb2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=252.23 ; 120k, res_high_po like the load resistor so the current follows it
+xmb3 vbp vbp sref VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pmos reference at 5 uA, a 25th of m10
+xrref VDD sref VSS sky130_fd_pr__res_high_po w=1.41 l=102.84 ; 24k, 0.12 V drop leaves xmb2 in saturation at ss_cold
+
+* gate filters
+* the tail copies ib 14 times and m10 copies the reference 25 times, and their noise leaks to
+* OUT through the fold's common-mode imbalance and the finite loop gain, so each gate goes
+* through its own rc of about 0.3 us
+xrf0 IB ib0 VSS sky130_fd_pr__res_high_po w=0.35 l=321.17 ; 300k, no dc current
+xcf0 ib0 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, a larger one buys little against its own kT/C
+xrf10 vbp vb10 VSS sky130_fd_pr__res_high_po w=0.35 l=321.17 ; 300k, as rf0
+xcf10 vb10 VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, as cf0
 
 * input pair
-xm0 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 ; 8x unit, 80 uA
-xm1 f1 FB tail VSS sky130_fd_pr__nfet_03v3_nvt w=120 l=0.9 nf=12 ad=17.4 as=20.3 pd=123 ps=144 ; native for the low end of INP, wide for gm/id near 21 and noise
-xm2 f2 INP tail VSS sky130_fd_pr__nfet_03v3_nvt w=120 l=0.9 nf=12 ad=17.4 as=20.3 pd=123 ps=144 ; as m1
+xm0 tail ib0 VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; 14x unit, 140 uA, the largest share of the supply
+xm1 f1 FB tail VSS sky130_fd_pr__nfet_03v3_nvt w=240 l=0.9 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 ; native for the low end of INP, gm/id near 21 for noise
+xm2 f2 INP tail VSS sky130_fd_pr__nfet_03v3_nvt w=240 l=0.9 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 ; as m1
 
 * folding mirror and cascodes
-xm3 f1 d7 s3 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 ; pmos mirror, low flicker, short for a fast d7 pole
-xm4 f2 d7 s4 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 ; as m3
-xr3 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=16.1 ; 4k, 0.2 V drop cuts the mirror noise
-xr4 VDD s4 VSS sky130_fd_pr__res_high_po w=1.41 l=16.1 ; as r3
-xm5 d7 vcp f1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 ; weak inversion, gm well above the fold conductance
-xm6 o1 vcp f2 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 ; as m5
-xm7 d7 vbn s7 VSS sky130_fd_pr__nfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; 10 uA sink, large area against flicker
-xm8 o1 vbn s8 VSS sky130_fd_pr__nfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; as m7
-xr7 s7 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41.4 ; 20k, gm r near 2
-xr8 s8 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41.4 ; as r7
+xm3 f1 d7 s3 VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 ; 84 uA, wider keeps vdsat near 0.2 V, short for a fast d7 pole
+xm4 f2 d7 s4 VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 ; as m3
+xr3 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=8.33 ; 2.2k, 0.18 V drop, more leaves the pair no headroom at ss_hot
+xr4 VDD s4 VSS sky130_fd_pr__res_high_po w=1.41 l=8.33 ; as r3
+xm5 d7 vcp f1 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; moderate inversion, wide for the fold pole and a low vdsat
+xm6 o1 vcp f2 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; as m5
+xm7 d7 vbn s7 VSS sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 14 uA sink, large area against flicker, wide for o1 headroom at ff_hot
+xm8 o1 vbn s8 VSS sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; as m7
+xr7 s7 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=27.15 ; 13.3k, 0.18 V drop
+xr8 s8 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=27.15 ; as r7
 
 * output stage
-xm9 OUT o1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9 ; 2.5 mS against 2 pF and R3 for the second pole
-xm10 OUT vbp s10 VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=20 ad=17.4 as=19.1 pd=126 ps=138 ; 15x mb3, 150 uA, 1.45x the peak load at ss_cold
-xr10 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=4.58 ; 1.33k, rref / 15
+xm9 OUT o1 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; 2.1 mS against 2 pF and R3, wider loads o1 and costs margin
+xm10 OUT vb10 s10 VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 ; 25x mb3, 125 uA, 1.49x the peak load at ss_cold
+xr10 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=2.96 ; 960 ohm, rref / 25
 
 * compensation
-xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=21 l=21 ; 0.88 pF, unity gain near 90 MHz
-xrz cz OUT VSS sky130_fd_pr__res_high_po w=2.85 l=12 ; 1.5k, left-half-plane zero near 160 MHz
+xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=28 l=29 ; 1.6 pF, sets the lag at 2 MHz against phase margin at ff_hot
+xrz cz OUT VSS sky130_fd_pr__res_high_po w=2.85 l=16 ; 2k, left-half-plane zero below the unity gain
 
 * wire estimates
 cw_f1 f1 VSS 10f

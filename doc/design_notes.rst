@@ -23,6 +23,27 @@ Output buffer
   bottom devices became plain degenerated sinks (10 nV/rtHz).
 - A 5 uA PMOS reference lowered the output source's current by 4% through drain-voltage
   mismatch, and the class-A margin at ss_cold fell to 1.31. The reference is 10 uA.
+- The first cut gave 26.8 uVrms at OUT from 1 kHz to 10 MHz at tt (buffer_ac, vn_int_uvrms),
+  three quarters of it from the input pair. In the kit's native-device model the pair's
+  thermal noise follows VDSAT/ID, so widening it gained only 5 to 10%. The tail went from 80
+  to 140 uA and the pair from 120 to 240 um: 19.3 uVrms at tt, 24.5 at ss_hot.
+- M10 copied the constant-gm current, so it carried twice the peak load at tt to keep 1.49
+  times at ss_cold. Its reference is now a native device on the IB diode over a res_high_po,
+  whose current grows at slow and cold corners with the threshold gap. M10 takes 125 uA at tt
+  and 1.49 to 1.93 times the peak load at every corner, and the current saved went to the
+  pair.
+- Noise on IB reached OUT through the tail (common-mode imbalance of the fold) and through
+  M10, about 6 uV together. Each of the two gates has a 300 kohm, 1 pF filter.
+- With the larger current M3/M4 entered triode at ss_hot and the unity-gain frequency fell
+  to 50 MHz. R3/R4 are 2.2 kohm for about 0.18 V and M3/M4 are 36 um wide.
+- M5 had no VDS margin at ff_hot in the first cut (-62 dB THD, 30 uV there). The vcp diode
+  went from L = 2.5 to 1.8 um, which leaves M5 0.09 V.
+- Once M10 stopped following the bias, the output pole fell against the unity gain at ff_hot.
+  Cc went to 1.6 pF with Rz 2 kohm, the cascodes to 64 um at 14 uA, M9 to 30 um, and the
+  sinks' bias now copies the vcp diode. The cost is lag at 2 MHz: 1.36 degrees at tt, 0.95 to
+  1.87 over the corners (was 1.25, 0.89 to 1.68).
+- M8 had 0.02 V at o1 at ff_hot. The sinks are 24 um at L = 3 um, which also lowers their
+  flicker noise.
 
 Bias
 ----
