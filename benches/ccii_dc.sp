@@ -87,8 +87,8 @@ echo "m6_min_ua = $&m6"
 * headroom with z tracking y: the unloaded copy over the input range, the loaded one
 * over the signal swing, where the class-a currents peak
 alter ezhold gain = 1
-set nmos = ( xmb1 xmtail xmb2 xmb3 xmb4 xmnc xm10a xm10b xm11a xm11b xm7 xm7c xm9 xm9c xmr xmrc )
-set pmos = ( xmpb xmpc xmpc2 xmp4 xmp5 xm3 xm4 xm5a xm5b xm6 xm6c xm8 xm8c )
+set nmos = ( xmb1 xmtail xmb2 xmb3 xmb4 xmb5 xmb6 xmnc xm10a xm10b xm11a xm11b xm7 xm7c xm9 xm9c xmr xmrc )
+set pmos = ( xmpb xmpbc xmpc xmpc2 xmp4 xmp5 xm3 xm4 xm5a xm5b xm6 xm6c xm8 xm8c )
 set native = ( xm1 xm2 )
 foreach inst xdut xdut2
 foreach d $nmos
