@@ -16,11 +16,11 @@ xbias vddb 0 iba1 ibb1 iba2 ibb2 iba3 ibb3 ibuf bias
 
 * loads as in the filter
 xccii1 vdd 0 vcm x1 x1 vcm iba1 ibb1 ccii
-xr1 x1 vcm 0 sky130_fd_pr__res_high_po w=2.85 l=22.01
+xr1 x1 vcm 0 sky130_fd_pr__res_high_po w=2.85 l=21.68
 xccii2 vdd 0 vcm x2 x2 vcm iba2 ibb2 ccii
-xr2 x2 vcm 0 sky130_fd_pr__res_high_po w=2.85 l=15.19
+xr2 x2 vcm 0 sky130_fd_pr__res_high_po w=2.85 l=14.95
 xccii3 vdd 0 vcm x3 x3 vcm iba3 ibb3 ccii
-xr3 x3 vcm 0 sky130_fd_pr__res_high_po w=2.85 l=22.01
+xr3 x3 vcm 0 sky130_fd_pr__res_high_po w=2.85 l=21.68
 xbuffer vdd 0 vcm out out ibuf buffer
 rout out adc 100
 cadc adc 0 2p

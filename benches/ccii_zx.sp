@@ -11,13 +11,13 @@ rcm vcmsource vcm 10
 * conveyor with its resistor, y from the source resistor, z held at vcm
 rsource vcm y 1k
 xdut vdd 0 y x x z iba ibb ccii
-xr x vcm 0 sky130_fd_pr__res_high_po w=2.85 l=22.01
+xr x vcm 0 sky130_fd_pr__res_high_po w=2.85 l=21.68
 cw_x x 0 20f
 
 * the lone copy and z return to the source side of the 10 ohm, so that neither test
 * current moves vcm and y
 vzsense z vcmsource 0
-xrlone lone vcmsource 0 sky130_fd_pr__res_high_po w=2.85 l=22.01
+xrlone lone vcmsource 0 sky130_fd_pr__res_high_po w=2.85 l=21.68
 
 * test currents, dc forced at x set below
 iforce 0 x dc 0 ac 1
