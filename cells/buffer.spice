@@ -49,8 +49,8 @@ xm10 OUT vb10 s10 VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=20 ad=14.5 as=15.
 xr10 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=2.96 ; 960 ohm, rref / 25
 
 * compensation
-xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=28 l=29 ; 1.6 pF, sets the lag at 2 MHz against phase margin at ff_hot
-xrz cz OUT VSS sky130_fd_pr__res_high_po w=2.85 l=16 ; 2k, left-half-plane zero below the unity gain
+xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 1.9 pF, with rz the margin in the filter, where x3 makes r3 a lighter load at 100 mhz
+xrz cz OUT VSS sky130_fd_pr__res_high_po w=2.85 l=13 ; 1.6k, zero above the unity gain; 2k flattened the loop gain out to 220 mhz
 
 * wire estimates
 cw_f1 f1 VSS 10f
