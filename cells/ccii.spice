@@ -90,8 +90,8 @@ xr10b deg2 VSS VSS sky130_fd_pr__res_high_po w=1 l=30
 * so ss_hot carries its +12% corner in zx.
 * 0.35 pF, set between zx at ff_hot and phase margin at ff_cold
 xcc first comp sky130_fd_pr__cap_mim_m3_1 w=13.25 l=13.25
-* 6.5 kohm
-xrz comp X VSS sky130_fd_pr__res_high_po w=1 l=20
+* 5 kohm, zero near the loop crossing; 6.5 kohm flattened the loop gain past it at ff_cold
+xrz comp X VSS sky130_fd_pr__res_high_po w=1 l=15
 
 * x stack
 * 0.8 mS, vsg 0.38 V at ff_hot and 0.2 i_out, vdsat 0.26 V at ss_cold peak
