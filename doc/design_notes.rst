@@ -7,7 +7,30 @@ name the bench and corner that showed them; all are schematic simulations.
 Conveyor
 --------
 
-CONVEYOR_NOTES
+- At ff_hot, Zx at 2 MHz read 544 ohm with 0.8 I_out forced into X and 37 ohm at 200 kHz
+  with none (ccii_zx). The lvt M6 had only 0.25 V of source-gate voltage at 0.2 I_out, so
+  the first stage's output sat 0.25 V under VDD and left the fold source xm3 and its
+  cascode xm5a without room (xm5a had 0.07 V). The diode that set xm3's drain made it worse,
+  since its drop grew to 0.31 V there. M6/M8 are W = 40, L = 0.8 um for 0.38 V at that
+  point, xm3/xm4 are 120 um wide for 0.16 V of VDSAT, and xm3's drain voltage is a V/R
+  current in a poly resistor (about 0.18 V at every corner): 98.8 ohm.
+- The fold-source copy from the pbias diode lost current at xm3's small drain voltage. The
+  diode is cascoded like xm3 (xmpbc), and part of the branch current comes from IBB, so it
+  grows less with the constant-gm current at ff_hot. This also gave the local loop about 10
+  degrees.
+- The Z-port noise of the first cut was 18 units of 4kT/R white and 3000 units of flicker
+  at 1 kHz (ccii_noise, tt), and the filter gave 88.7 uVrms at tt. The input pair went to
+  W = 48, L = 0.9 um (the longest L that the native device's bins allow) with a 48 uA
+  tail, the sinks to W = 144, L = 2 um over 1.7 kohm (0.2 V), and M6/M8 shrank: 12 and 1067
+  units, 71 uVrms. M6/M8 now dominate, at about 2.4 white units each.
+- With a 6.5 kohm Miller zero resistor the loop gain stayed flat past the zero and the
+  follower loops inside the filter had 52.7 and 53.5 degrees at ff_cold (loops). At 5 kohm
+  they have 56.6 and 57.8 degrees there, with Zx unchanged.
+- Zx at ss_hot stays near 150 ohm. With M6 at 0.2 I_out, Zx(2 MHz) follows about
+  w (Cc + C1) / (gm1 gm6), where C1 (the gates of M6 and M8 on the first stage's output)
+  is larger than Cc, the MIM Cc is at its high corner and the beta multiplier's current,
+  and with it gm1, is low at the res-high corner. M6/M8 at L = 0.5 um took ss_hot to
+  122.6 ohm but ff_hot to 183 to 249 ohm, by the headroom mechanism above.
 
 Output buffer
 -------------
@@ -63,8 +86,8 @@ Bias
 - An `op` after a ramped transient settled in the zero-current state, because the ramp
   source is 0 V at t = 0. Operating-point figures are taken from the transient's last point.
 
-Trim bank and filter
---------------------
+Trim bank and whole-filter benches
+----------------------------------
 
 - With 20 um hold devices on the off units, the whole filter had no operating point at
   ss_cold (singular matrix at the hold device's drain, gmin and source stepping failed). A
@@ -77,4 +100,18 @@ Trim bank and filter
   underscores (onoise_total_r...). The first contributor list showed resistors only and
   missed four fifths of the noise; both forms are read now.
 
-FILTER_NOTES
+Filter
+------
+
+- With the second-cut conveyor, code 3 gave 1.877 MHz at tt and the response fitted a Q of
+  0.677 (filter_ac). R1, R2 and R3 were scaled by 0.986 for f0 and RQ by 1.029 for Q:
+  1.995 MHz at code 3, 0.03 dB from a Butterworth.
+- The output buffer's loop inside the filter had 47 degrees at ff_cold (loops) while the
+  buffer's own bench, with X3 as 50 ohm, showed 63. In the filter X3 is inductive, so R3 is
+  a lighter load near 100 MHz, and the 2 kohm zero resistor held the loop gain flat out to
+  220 MHz. The zero resistor is 1.6 kohm and Cc 1.9 pF: 66.6 to 86 degrees at the five
+  corners, with the unity gain at 72 MHz or more.
+- The crossing of fast transistors with high RC at 105 C and 1.98 V gave 1.786 MHz with
+  the first-cut conveyor (crossings configuration), because Zx there is several hundred
+  ohms. The kit's RC at that crossing is 1.334 of typical, the same as at ss_hot, so the
+  bank's span covers it once Zx is in hand.
