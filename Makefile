@@ -29,6 +29,8 @@ signoff: deps
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+	@echo "open items, signoff/pending:"
+	@cat signoff/pending
 
 # one bench at one corner while designing
 sim: deps

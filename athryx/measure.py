@@ -129,18 +129,24 @@ def phase_margin(freq, loop_gain):
     return worst
 
 
-def harmonics(time, signal, fundamental, count=5, periods=None):
-    """Amplitudes of harmonics 1 to count over the last whole periods of a transient.
-
-    The record is resampled on a uniform grid, and each harmonic is projected
-    on its sine and cosine, so the window holds a whole number of periods.
-    """
+def _transient(time, signal):
+    """A transient record as float arrays, refused when it cannot be measured."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape or time.size < 16:
         raise MeasureError("need matching time and signal arrays")
     if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(signal)):
         raise MeasureError("time must rise and the signal be finite")
+    return time, signal
+
+
+def harmonics(time, signal, fundamental, count=5, periods=None):
+    """Amplitudes of harmonics 1 to count over the last whole periods of a transient.
+
+    The record is resampled on a uniform grid, and each harmonic is projected
+    on its sine and cosine, so the window holds a whole number of periods.
+    """
+    time, signal = _transient(time, signal)
     period = 1.0 / fundamental
     available = int(np.floor((time[-1] - time[0]) / period + 1e-9))
     if periods is None:
@@ -166,12 +172,7 @@ def tone(time, signal, frequency, window):
     The window must hold whole periods of every tone present, so that they do
     not leak into each other.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.size < 16:
-        raise MeasureError("need matching time and signal arrays")
-    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(signal)):
-        raise MeasureError("time must rise and the signal be finite")
+    time, signal = _transient(time, signal)
     if window <= 0 or time[-1] - time[0] < window * (1 - 1e-9):
         raise MeasureError("the record is shorter than the window")
     points = max(4096, int(64 * frequency * window))

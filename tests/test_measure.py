@@ -249,25 +249,22 @@ def test_wrdata_complex_and_real(tmp_path):
     assert data["frequency"][0] == pytest.approx(100)
 
 
-def test_wrdata_missing_and_garbled(tmp_path):
+def test_wrdata_missing_fails(tmp_path):
     with pytest.raises(DataError):
         read_wrdata(tmp_path / "absent.txt")
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text(" frequency v(out) v(out)\n 1.0 0.5 0.1\n 2.0 nonsense 0.2\n")
+
+
+@pytest.mark.parametrize("name, text", [
+    ("garbled", " frequency v(out) v(out)\n 1.0 0.5 0.1\n 2.0 nonsense 0.2\n"),
+    ("short", " frequency v(out) v(out)\n 1.0 0.5\n"),
+    ("headless", " 1.0 0.5 0.1\n 2.0 0.4 0.2\n"),
+    ("empty", ""),
+])
+def test_wrdata_garbled_fails(tmp_path, name, text):
+    path = tmp_path / f"{name}.txt"
+    path.write_text(text)
     with pytest.raises(DataError):
-        read_wrdata(garbled)
-    short = tmp_path / "short.txt"
-    short.write_text(" frequency v(out) v(out)\n 1.0 0.5\n")
-    with pytest.raises(DataError):
-        read_wrdata(short)
-    headless = tmp_path / "headless.txt"
-    headless.write_text(" 1.0 0.5 0.1\n 2.0 0.4 0.2\n")
-    with pytest.raises(DataError):
-        read_wrdata(headless)
-    empty = tmp_path / "empty.txt"
-    empty.write_text("")
-    with pytest.raises(DataError):
-        read_wrdata(empty)
+        read_wrdata(path)
 
 
 def test_noise_device_totals():

@@ -64,6 +64,22 @@ Run TEST: `signoff run signoff/crossings.toml`, every row on the schematic netli
 
 <!-- end of results -->
 
+Every row is simulated on the schematic netlists; no cell is drawn yet, so no figure is
+extracted, and the model row has no model to run. A row that is not met, and every part of
+the specification that is not built yet, stands in signoff/pending with its reason, and
+`make test` prints that list after the verdicts. The design failures met on the way, each
+with its cause and fix, are in doc/design_notes.rst, and the review of the plan with the
+bench that covers each finding in doc/design_review.rst.
+
+The response of every trim code at tt (filter_ac, schematic) is in doc/response_tt.png,
+written by `python3 -m athryx.plot` from that run.
+
+![magnitude response at tt, every trim code](doc/response_tt.png)
+
+### Run time
+
+RUN_TIME
+
 ## Tools
 
 The project needs ngspice (45 is used here), the kit under `$PDK_ROOT` (sky130A), Python 3.11
