@@ -19,19 +19,21 @@ xmpb pdiode pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=
 * current density of xm5a
 xmpbc pbias pcasc pdiode VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.7 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* vds of the folding sources is the v/r current times a poly resistor, about 0.18 V at
-* every corner. a plain diode gave 0.31 V at ff_hot and pushed xm5a into triode.
+* vds of the folding sources is the v/r current times a poly resistor, about 0.21 V at
+* every corner. a plain diode gave 0.31 V at ff_hot and pushed xm5a into triode, while
+* under 0.19 V xm3 leaves saturation and the first stage's gain falls at ff_hot.
 * 2 uA copy of xmr
 xmb3 pcasc IBB pcascdeg VSS sky130_fd_pr__nfet_01v8 w=2.42 l=2 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 * xrr scaled to 2 uA
 xrb3 pcascdeg VSS VSS sky130_fd_pr__res_high_po w=0.5 l=155.8
 * current density of xm5a
 xmpc pcasc pcasc pcascsource VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 97 kohm
-xrpc VDD pcascsource VSS sky130_fd_pr__res_high_po w=0.5 l=150
+* 107 kohm
+xrpc VDD pcascsource VSS sky130_fd_pr__res_high_po w=0.5 l=165
 
 * vds of m6 and m8 follows 1 uA of iba and 2 uA of ibb through xrpc2. the mix gives
-* 0.4 V at ss_cold and 0.58 V at ff_hot, where m6 needs more.
+* 0.51 V at ss_cold and 0.74 V at ff_hot. m6 near triode at the signal peak gives most
+* of the hd2, so m6 gets this room ahead of m6c.
 * 1 uA
 xmb4 pcasc2 IBA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 2 uA copy of xmr
@@ -40,8 +42,8 @@ xmb6 pcasc2 IBB pcasc2deg VSS sky130_fd_pr__nfet_01v8 w=2.49 l=2 ad=0.7221 as=0.
 xrb6 pcasc2deg VSS VSS sky130_fd_pr__res_high_po w=0.5 l=151.3
 * near m6c's density, l of 0.7 um adds the vsg that ss_cold's swing wants
 xmpc2 pcasc2 pcasc2 pcsource VDD sky130_fd_pr__pfet_01v8_lvt w=2.66 l=0.7 ad=0.7714 as=0.7714 pd=5.9 ps=5.9
-* 137 kohm
-xrpc2 VDD pcsource VSS sky130_fd_pr__res_high_po w=0.5 l=210
+* 185 kohm
+xrpc2 VDD pcsource VSS sky130_fd_pr__res_high_po w=0.5 l=285
 
 * 1.7 uA
 xmp4 ncasc pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
@@ -72,7 +74,7 @@ xm5a first pcasc fold1 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.7 nf=2 ad=3.48 a
 xm5b mirror pcasc fold2 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.7 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * degenerated nmos load
-* load cascode, short for the mirror pole
+* load cascode, short for the mirror pole, and the compensation current's path
 xm11a first ncasc load1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matched to xm11a
 xm11b mirror ncasc load2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -85,17 +87,17 @@ xr10a deg1 VSS VSS sky130_fd_pr__res_high_po w=1 l=30
 * matched to xr10a
 xr10b deg2 VSS VSS sky130_fd_pr__res_high_po w=1 l=30
 
-* miller compensation
-* the series resistor puts a zero near the unity-gain frequency. the capacitor is mim,
-* so ss_hot carries its +12% corner in zx.
-* 0.35 pF, set between zx at ff_hot and phase margin at ff_cold
-xcc first comp sky130_fd_pr__cap_mim_m3_1 w=13.25 l=13.25
-* 5 kohm, zero near the loop crossing; 6.5 kohm flattened the loop gain past it at ff_cold
-xrz comp X VSS sky130_fd_pr__res_high_po w=1 l=15
+* cascode compensation
+* cc returns x to the source of the load cascode, so only the first node's own
+* capacitance sets zx at 2 mhz and cc can be sized for margin. into fold1 instead, gm1's
+* current reaches x through cc and the loop gain flattens near 0 db.
+* 0.8 pF, margin against the fold and mirror poles at ff_hot
+xcc load1 X sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * x stack
-* 0.8 mS, vsg 0.38 V at ff_hot and 0.2 i_out, vdsat 0.26 V at ss_cold peak
-xm6 xtop first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* narrow for its noise and for a small first node, 0.64 mS, vsg 0.42 V at ff_hot and
+* 0.2 i_out, vdsat 0.32 V at ss_cold peak
+xm6 xtop first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.8 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 * wide for vdsat 0.13 V at the positive peak, short for the x pole
 xm6c X pcasc2 xtop VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=8 ad=14.5 as=18.125 pd=102.32 ps=127.9
 * wide for low vdsat at the bottom of x
@@ -107,7 +109,7 @@ xr7 xdeg VSS VSS sky130_fd_pr__res_high_po w=2.85 l=14.91
 
 * z stack, a copy of the x stack
 * copy of xm6
-xm8 ztop first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xm8 ztop first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.8 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 * copy of xm6c
 xm8c Z pcasc2 ztop VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=8 ad=14.5 as=18.125 pd=102.32 ps=127.9
 * copy of xm7c
@@ -140,6 +142,6 @@ xcdo VSS ocasc VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 
 cw_x X VSS 10f
 cw_z Z VSS 10f
 cw_first first VSS 10f
-cw_comp comp VSS 5f
+cw_load1 load1 VSS 5f
 cw_xtop xtop VSS 5f
 .ends ccii
