@@ -42,8 +42,8 @@ xmb6 pcasc2 IBB pcasc2deg VSS sky130_fd_pr__nfet_01v8 w=2.49 l=2 ad=0.7221 as=0.
 xrb6 pcasc2deg VSS VSS sky130_fd_pr__res_high_po w=0.5 l=151.3
 * near m6c's density, l of 0.7 um adds the vsg that ss_cold's swing wants
 xmpc2 pcasc2 pcasc2 pcsource VDD sky130_fd_pr__pfet_01v8_lvt w=2.66 l=0.7 ad=0.7714 as=0.7714 pd=5.9 ps=5.9
-* 185 kohm
-xrpc2 VDD pcsource VSS sky130_fd_pr__res_high_po w=0.5 l=285
+* 240 kohm, room for m6 at the signal peak under its source resistor; the cascodes give it up
+xrpc2 VDD pcsource VSS sky130_fd_pr__res_high_po w=0.5 l=370
 
 * 1.7 uA
 xmp4 ncasc pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
@@ -97,7 +97,9 @@ xcc load1 X sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * x stack
 * narrow for its noise and for a small first node, 0.64 mS, vsg 0.42 V at ff_hot and
 * 0.2 i_out, vdsat 0.32 V at ss_cold peak
-xm6 xtop first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.8 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xm6 xtop first s6 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.8 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* 0.5 kohm degenerates m6 against its noise at z; at 0.2 i_out, where zx is worst, gm r is small
+xr6 VDD s6 VSS sky130_fd_pr__res_high_po w=2.85 l=3.1
 * wide for vdsat 0.13 V at the positive peak, short for the x pole
 xm6c X pcasc2 xtop VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=8 ad=14.5 as=18.125 pd=102.32 ps=127.9
 * wide for low vdsat at the bottom of x
@@ -109,7 +111,9 @@ xr7 xdeg VSS VSS sky130_fd_pr__res_high_po w=2.85 l=14.91
 
 * z stack, a copy of the x stack
 * copy of xm6
-xm8 ztop first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.8 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xm8 ztop first s8 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.8 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* copy of xr6
+xr8 VDD s8 VSS sky130_fd_pr__res_high_po w=2.85 l=3.1
 * copy of xm6c
 xm8c Z pcasc2 ztop VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=8 ad=14.5 as=18.125 pd=102.32 ps=127.9
 * copy of xm7c

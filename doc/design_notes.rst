@@ -24,13 +24,30 @@ Conveyor
   tail, the sinks to W = 144, L = 2 um over 1.7 kohm (0.2 V), and M6/M8 shrank: 12 and 1067
   units, 71 uVrms. M6/M8 now dominate, at about 2.4 white units each.
 - With a 6.5 kohm Miller zero resistor the loop gain stayed flat past the zero and the
-  follower loops inside the filter had 52.7 and 53.5 degrees at ff_cold (loops). At 5 kohm
-  they have 56.6 and 57.8 degrees there, with Zx unchanged.
-- Zx at ss_hot stays near 150 ohm. With M6 at 0.2 I_out, Zx(2 MHz) follows about
-  w (Cc + C1) / (gm1 gm6), where C1 (the gates of M6 and M8 on the first stage's output)
-  is larger than Cc, the MIM Cc is at its high corner and the beta multiplier's current,
-  and with it gm1, is low at the res-high corner. M6/M8 at L = 0.5 um took ss_hot to
-  122.6 ohm but ff_hot to 183 to 249 ohm, by the headroom mechanism above.
+  follower loops inside the filter had 52.7 and 53.5 degrees at ff_cold (loops). A 5 kohm
+  resistor gave 56.6 and 57.8 degrees there with Zx unchanged.
+- Zx at ss_hot stayed near 150 ohm (limit 100). With M6 at 0.2 I_out, Zx(2 MHz) followed
+  about w (Cc + C1) / (gm1 gm6), where C1 (the gates of M6 and M8 on the first stage's
+  output) was larger than Cc, the MIM Cc was at its high corner and the beta multiplier's
+  current, and with it gm1, was low at the res-high corner. M6/M8 at L = 0.5 um took ss_hot
+  to 122.6 ohm but ff_hot to 183 to 249 ohm, by the headroom mechanism above.
+- Cc now returns from X into the source of the load cascode xm11a (0.8 pF, no series
+  resistor), so Zx follows about w C1 / (gm1 gm6) and the MIM corner leaves it. Cc into the
+  fold node was unstable (-24 to +36 degrees): that node is only 1/gm of xm5a, and the
+  pair's signal current reached X through Cc directly. With M6/M8 narrowed to 24 um, Zx is
+  50 ohm at ss_hot and 53 at ff_hot, and the follower loops have 61 degrees or more.
+- HD2 at ss_hot (-47.7 dB) came from M6 near the edge of saturation at the signal peak, not
+  from Zx modulation: the new compensation alone left it unchanged. M6's drain was given
+  more room from the cascodes' share (xrpc2).
+- The filter's noise at ss_hot stayed at 82 uVrms (limit 80), with M6 and M8 the largest
+  contributors in every conveyor (filter_noise). A 0.5 kohm source resistor on each
+  degenerates them at the standing current and barely moves Zx, because the worst Zx is at
+  0.2 I_out where gm6 R is small: 78.4 uVrms at ss_hot, Zx 53.5 ohm. It also cost M6 room at the peak
+  (HD2 -48.9 dB at ss_hot), which xrpc2 at 240 kohm gives back (-51.6 dB).
+- The room for M6 comes out of the cascodes M6c/M8c. They now leave saturation at the ends
+  of the swing (ccii_dc), Iz/Ix reaches 1.12 and Yzy 21 uS at ss_hot, and the passband gain
+  moved from -0.06 to -0.16 dB at ff_hot. Every row is still met, and this stands open in
+  the pending list.
 
 Output buffer
 -------------
