@@ -126,9 +126,10 @@ Filter
 - The output buffer's loop inside the filter had 47 degrees at ff_cold (loops) while the
   buffer's own bench, with X3 as 50 ohm, showed 63. In the filter X3 is inductive, so R3 is
   a lighter load near 100 MHz, and the 2 kohm zero resistor held the loop gain flat out to
-  220 MHz. The zero resistor is 1.6 kohm and Cc 1.9 pF: 66.6 to 86 degrees at the five
-  corners, with the unity gain at 72 MHz or more.
+  220 MHz. The zero resistor is 1.6 kohm and Cc 1.9 pF: 66.3 to 87.2 degrees at the five
+  corners, with the unity gain at 69 MHz or more (loops, run F1).
 - The crossing of fast transistors with high RC at 105 C and 1.98 V gave 1.786 MHz with
   the first-cut conveyor (crossings configuration), because Zx there is several hundred
   ohms. The kit's RC at that crossing is 1.334 of typical, the same as at ss_hot, so the
-  bank's span covers it once Zx is in hand.
+  bank's span covers it once Zx is in hand: 1.922 MHz there and 2.079 MHz at the other
+  crossing in run F1.
