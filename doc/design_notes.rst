@@ -133,3 +133,16 @@ Filter
   ohms. The kit's RC at that crossing is 1.334 of typical, the same as at ss_hot, so the
   bank's span covers it once Zx is in hand: 1.922 MHz there and 2.079 MHz at the other
   crossing in run F1.
+
+Crossings
+---------
+
+The shortest bench of each block was run once at the supply and temperature crossings (ss at
+-40 C and 1.98 V, ff at 105 C and 1.62 V, with the corner's passives). ccii_zx gave 25.8 and
+56.5 ohm, start-up 1.7 and 1.05 us, and filter_ac 1.907 and 2.049 MHz with -0.10 and
+-0.26 dB. buffer_ac at ff, 105 C and 1.62 V gave -43.7 dB THD, and filter_thd there -49.1 dB
+against the specification's -50. At the positive peak the buffer's native input pair leaves
+saturation (-21 mV) with its folding sources at 24 mV of margin. A smaller drop on R3/R4
+(1.6 instead of 2.2 kohm) moved the squeeze onto the folding sources and read -42.5 dB, so
+it was not kept. These cases are rows of the crossings configuration, and the THD row stands
+open in the pending list.

@@ -135,9 +135,10 @@ samples, while designing. `.ci/run` installs what CI needs and calls `make test`
 
 Two configurations are signed off. signoff/athryx.toml holds the specification's rows (the
 locked signoff/athryx.limits.toml) and the project's own rows at the five corners of the
-specification. signoff/crossings.toml runs the trim search where the passives and the
-transistors go opposite ways (slow transistors with low RC at -40 C and 1.62 V, fast ones
-with high RC at 105 C and 1.98 V), which none of the five corners pairs. The results table
+specification. signoff/crossings.toml runs the whole filter where the five corners do not
+reach: passives against transistors (slow transistors with low RC at -40 C and 1.62 V, fast
+ones with high RC at 105 C and 1.98 V) for the cutoff, and supply against temperature (slow
+and cold at 1.98 V, fast and hot at 1.62 V) for cutoff, passband gain and THD. The results table
 above is written by `python3 -m athryx.results LABEL` from the last run of each
 configuration.
 
