@@ -2,7 +2,8 @@ Design notes
 ============
 
 Failures met while the first cut was built, each with its cause and the fix taken. Figures
-name the bench and corner that showed them; all are schematic simulations.
+name the bench and corner that showed them, and the final ones the run (F2, whose table is
+in the README); all are schematic simulations.
 
 Conveyor
 --------
@@ -42,12 +43,13 @@ Conveyor
 - The filter's noise at ss_hot stayed at 82 uVrms (limit 80), with M6 and M8 the largest
   contributors in every conveyor (filter_noise). A 0.5 kohm source resistor on each
   degenerates them at the standing current and barely moves Zx, because the worst Zx is at
-  0.2 I_out where gm6 R is small: 78.4 uVrms at ss_hot, Zx 53.5 ohm. It also cost M6 room at the peak
-  (HD2 -48.9 dB at ss_hot), which xrpc2 at 240 kohm gives back (-51.6 dB).
+  0.2 I_out where gm6 R is small: 78.4 uVrms at ss_hot, Zx 53.5 ohm (run F2). It also cost
+  M6 room at the peak (THD -48.9 dB at ss_hot), which xrpc2 at 240 kohm gives back (-51.6
+  dB, run F2).
 - The room for M6 comes out of the cascodes M6c/M8c. They now leave saturation at the ends
-  of the swing (ccii_dc), Iz/Ix reaches 1.12 and Yzy 21 uS at ss_hot, and the passband gain
-  moved from -0.06 to -0.16 dB at ff_hot. Every row is still met, and this stands open in
-  the pending list.
+  of the swing (ccii_dc), Iz/Ix reaches 1.12 and Yzy 21 uS at ss_hot, and the passband
+  gain moved from -0.06 to -0.16 dB at ff_hot (run F2). Every row of the five corners is
+  still met, and this stands open in the pending list.
 
 Output buffer
 -------------
@@ -68,20 +70,20 @@ Output buffer
   thermal noise follows VDSAT/ID, so widening it gained only 5 to 10%. The tail went from 80
   to 140 uA and the pair from 120 to 240 um: 19.3 uVrms at tt, 24.5 at ss_hot.
 - M10 copied the constant-gm current, so it carried twice the peak load at tt to keep 1.49
-  times at ss_cold. Its reference is now a native device on the IB diode over a res_high_po,
-  whose current grows at slow and cold corners with the threshold gap. M10 takes 125 uA at tt
-  and 1.49 to 1.93 times the peak load at every corner, and the current saved went to the
-  pair.
+  times at ss_cold. Its reference is now a native device on the IB diode over a
+  res_high_po, whose current grows at slow and cold corners with the threshold gap. M10
+  takes 125 uA at tt and 1.49 to 1.93 times the peak load at every corner, and the current
+  saved went to the pair.
 - Noise on IB reached OUT through the tail (common-mode imbalance of the fold) and through
   M10, about 6 uV together. Each of the two gates has a 300 kohm, 1 pF filter.
 - With the larger current M3/M4 entered triode at ss_hot and the unity-gain frequency fell
   to 50 MHz. R3/R4 are 2.2 kohm for about 0.18 V and M3/M4 are 36 um wide.
 - M5 had no VDS margin at ff_hot in the first cut (-62 dB THD, 30 uV there). The vcp diode
   went from L = 2.5 to 1.8 um, which leaves M5 0.09 V.
-- Once M10 stopped following the bias, the output pole fell against the unity gain at ff_hot.
-  Cc went to 1.6 pF with Rz 2 kohm, the cascodes to 64 um at 14 uA, M9 to 30 um, and the
-  sinks' bias now copies the vcp diode. The cost is lag at 2 MHz: 1.36 degrees at tt, 0.95 to
-  1.87 over the corners (was 1.25, 0.89 to 1.68).
+- Once M10 stopped following the bias, the output pole fell against the unity gain at
+  ff_hot. Cc went to 1.6 pF with Rz 2 kohm, the cascodes to 64 um at 14 uA, M9 to 30 um,
+  and the sinks' bias now copies the vcp diode. The cost is lag at 2 MHz: 1.36 degrees at
+  tt, 0.95 to 1.87 over the corners (was 1.25, 0.89 to 1.68).
 - M8 had 0.02 V at o1 at ff_hot. The sinks are 24 um at L = 3 um, which also lowers their
   flicker noise.
 
@@ -91,11 +93,13 @@ Bias
 - pfet_01v8 needs 1.2 V of VSG at 5 uA, which leaves no headroom at 1.62 V. Every mirror
   PMOS is pfet_01v8_lvt.
 - A simple mirror from the core's PMOS diode gave 8% output error because the diode's VSD
-  differs from the outputs'. The core pair is cascoded with the outputs' units and bias line.
+  differs from the outputs'. The core pair is cascoded with the outputs' units and bias
+  line.
 - With a regular-Vt pull-up, the 10 ms ramp started the core from leakage before the
   start-up device conducted (near 1 V of VDD). The pull-up and the start-up NMOS are low-Vt.
 - Start-up took 3.5 us at tt with large gate-filter capacitors and long cascodes. The
-  filters went to 0.3 to 0.5 pF with larger resistors and the cascodes to L = 0.5 um: 1.4 us.
+  filters went to 0.3 to 0.5 pF with larger resistors and the cascodes to L = 0.5 um: 1.4
+  us.
 - A 40 kohm nulling resistor left the V/R loop at -4 dB at 100 MHz. It is 20 kohm (about
   1/gm): 84 to 96 degrees of margin.
 - The constant-gm outputs moved 2.4% for a 10% supply change through the drain of the
@@ -108,7 +112,8 @@ Trim bank and whole-filter benches
 
 - With 20 um hold devices on the off units, the whole filter had no operating point at
   ss_cold (singular matrix at the hold device's drain, gmin and source stepping failed). A
-  12 um device converges at every corner and still costs the node under 1% of its admittance.
+  12 um device converges at every corner and still costs the node under 1% of its
+  admittance.
 - The conveyors' loop gains measured inside the filter start below 1 at low frequency,
   because the filter's own loop passes through each probe, and rise through 1 near the
   cutoff. The phase margin is therefore taken at the falling crossings only, the worst of
@@ -127,12 +132,12 @@ Filter
   buffer's own bench, with X3 as 50 ohm, showed 63. In the filter X3 is inductive, so R3 is
   a lighter load near 100 MHz, and the 2 kohm zero resistor held the loop gain flat out to
   220 MHz. The zero resistor is 1.6 kohm and Cc 1.9 pF: 66.3 to 87.2 degrees at the five
-  corners, with the unity gain at 69 MHz or more (loops, run F1).
+  corners, with the unity gain at 69 MHz or more (loops, run F2).
 - The crossing of fast transistors with high RC at 105 C and 1.98 V gave 1.786 MHz with
   the first-cut conveyor (crossings configuration), because Zx there is several hundred
   ohms. The kit's RC at that crossing is 1.334 of typical, the same as at ss_hot, so the
-  bank's span covers it once Zx is in hand: 1.922 MHz there and 2.079 MHz at the other
-  crossing in run F1.
+  bank's span covers it once Zx is in hand: 1.921 MHz there and 2.079 MHz at the other
+  crossing in run F2.
 
 Crossings
 ---------
