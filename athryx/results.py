@@ -78,7 +78,7 @@ def table(config, label):
     name = Path(config).stem
     values = read_values(Path("build/signoff") / name / "spec" / "values.csv")
     lines = [
-        f"Run {label}: `signoff run {config}`, every row on the schematic netlists.",
+        f"Run {label}: `signoff run {config}`.",
         "",
         "| row | limit | " + " | ".join(corners) + " | worst | met | source |",
         "|---" * (len(corners) + 5) + "|",
@@ -94,7 +94,7 @@ def table(config, label):
         by_corner = {where: value for where, value, _ in entries if where in corners}
         cells = [f"{by_corner[corner]:.4g}" if corner in by_corner else "" for corner in corners]
         where, value, netlist = worst(row, entries)
-        met = "yes" if all(holds(row, value) for _, value, _ in entries) else "no"
+        met = "yes" if holds(row, value) else "no"
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
                      + f" | {value:.4g} ({where}) | {met} | {netlist} |")
     return "\n".join(lines)

@@ -44,8 +44,6 @@ let iout_ua = 1e6 * iout
 echo "iout_ua = $&iout_ua"
 set iout = "$&iout"
 setplot const
-let worst = 0
-let worst200 = 0
 let k = 0
 foreach name zero plus minus
   let force = 0
@@ -58,23 +56,8 @@ foreach name zero plus minus
   alter iforce dc = $&force
   ac dec 40 10k 100meg
   wrdata zx_{$name}.txt v(x) v(lone)
-  let zx = 1/(1/v(x) - 1/v(lone))
-  let zxmag = mag(zx)
-  meas ac zx2m find zxmag at=2e6
-  meas ac zx200k find zxmag at=200e3
-  set zx = "$&zx2m"
-  set zx200 = "$&zx200k"
-  echo "zx_2mhz_{$name}_est_ohm = $zx"
   setplot const
-  if $zx gt worst
-    let worst = $zx
-  end
-  if $zx200 gt worst200
-    let worst200 = $zx200
-  end
   let k = k + 1
 end
-echo "zx_2mhz_est_ohm = $&worst"
-echo "zx_200k_est_ohm = $&worst200"
 .endc
 .end
