@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Failures met while the first cut was built, each with its cause and the fix taken. Figures
-name the bench and corner that showed them, and the final ones the run (F2, whose table is
-in the README); all are schematic simulations.
+Failures met while the first cut was built, each with its cause and the fix taken. All
+figures are schematic simulations. Those of a failure on the way come from single runs of
+the named bench at the named corner (`signoff sim ... --samples 0` or the same bench
+driver in a scratch folder) during design, which are not kept; the final figures name run
+F2, whose table is in the README.
 
 Conveyor
 --------
