@@ -11,6 +11,7 @@ rcm vcmsource vcm 10
 * conveyor with its resistor, y from the source resistor, z held at vcm
 rsource vcm y 1k
 xdut vdd 0 y x x z iba ibb ccii
+vibb ibb_bias ibb 0
 xr x vcm 0 sky130_fd_pr__res_high_po w=2.85 l=21.68
 cw_x x 0 20f
 
@@ -24,7 +25,7 @@ iforce 0 x dc 0 ac 1
 ilone 0 lone dc 0 ac 1
 
 * bias and its other outputs
-xbias vdd 0 iba ibb iba2 ibb2 iba3 ibb3 ibuf bias
+xbias vdd 0 iba ibb_bias iba2 ibb2 iba3 ibb3 ibuf bias
 xla2 iba2 iba2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlb2 ibb2 ibb2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xla3 iba3 iba3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -36,10 +37,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* the standing output current at this corner, from the sink's operating point
-save v(x) v(lone) @m.xdut.xm7.msky130_fd_pr__nfet_01v8[id]
+* the standing output current, from the ibb pin: the sinks are 10.2 times xmr, which
+* carries ibb and xmp5's 1.7 ua, so i_out is 11.6 ibb at tt and 10.9 to 12.3 ibb over the
+* corners. device currents cannot be probed once the cell is extracted.
+save v(x) v(lone) i(vibb)
 op
-let iout = @m.xdut.xm7.msky130_fd_pr__nfet_01v8[id]
+let iout = 11.6 * i(vibb)
 let iout_ua = 1e6 * iout
 echo "iout_ua = $&iout_ua"
 set iout = "$&iout"

@@ -10,7 +10,7 @@ xmb2 pbias IBA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2
 * 1.5 uA copy of xmr, the v/r share that becomes the 7 uA cascode branch
 xmb5 pbias IBB branchdeg VSS sky130_fd_pr__nfet_01v8 w=1.21 l=2 ad=0.3509 as=0.3509 pd=3 ps=3
 * xrr scaled to 1.5 uA, the same drop
-xrb5 branchdeg VSS VSS sky130_fd_pr__res_high_po w=0.5 l=311.6
+xrb5 branchdeg VSS VSS sky130_fd_pr__res_high_po w=0.69 l=441.92
 
 * the diode is cascoded like xm3 so that the 1:6 copy holds at any vds3. without it
 * the branch current fell to 2 uA at ss_cold.
@@ -25,11 +25,11 @@ xmpbc pbias pcasc pdiode VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.7 ad=5.8 as=5.
 * 2 uA copy of xmr
 xmb3 pcasc IBB pcascdeg VSS sky130_fd_pr__nfet_01v8 w=2.42 l=2 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 * xrr scaled to 2 uA
-xrb3 pcascdeg VSS VSS sky130_fd_pr__res_high_po w=0.5 l=155.8
+xrb3 pcascdeg VSS VSS sky130_fd_pr__res_high_po w=0.69 l=221.15
 * current density of xm5a
 xmpc pcasc pcasc pcascsource VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 107 kohm
-xrpc VDD pcascsource VSS sky130_fd_pr__res_high_po w=0.5 l=165
+xrpc VDD pcascsource VSS sky130_fd_pr__res_high_po w=0.69 l=234.19
 
 * vds of m6 and m8 follows 1 uA of iba and 2 uA of ibb through xrpc2. the mix gives
 * 0.51 V at ss_cold and 0.74 V at ff_hot. m6 near triode at the signal peak gives most
@@ -39,11 +39,11 @@ xmb4 pcasc2 IBA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1
 * 2 uA copy of xmr
 xmb6 pcasc2 IBB pcasc2deg VSS sky130_fd_pr__nfet_01v8 w=2.49 l=2 ad=0.7221 as=0.7221 pd=5.56 ps=5.56
 * xrr scaled to 2 uA
-xrb6 pcasc2deg VSS VSS sky130_fd_pr__res_high_po w=0.5 l=151.3
+xrb6 pcasc2deg VSS VSS sky130_fd_pr__res_high_po w=0.69 l=214.77
 * near m6c's density, l of 0.7 um adds the vsg that ss_cold's swing wants
 xmpc2 pcasc2 pcasc2 pcsource VDD sky130_fd_pr__pfet_01v8_lvt w=2.66 l=0.7 ad=0.7714 as=0.7714 pd=5.9 ps=5.9
 * 240 kohm, room for m6 at the signal peak under its source resistor; the cascodes give it up
-xrpc2 VDD pcsource VSS sky130_fd_pr__res_high_po w=0.5 l=370
+xrpc2 VDD pcsource VSS sky130_fd_pr__res_high_po w=0.69 l=524.67
 
 * 1.7 uA
 xmp4 ncasc pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
@@ -55,7 +55,7 @@ xmp5 ocasc pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 ad=1.972 as=1.972
 * output cascode gates sit about 0.28 V above the sink gates. a diode here did not follow
 * the sinks' threshold at ss_cold and left them 0.2 V into triode.
 * 162 kohm
-xrd ocasc IBB VSS sky130_fd_pr__res_high_po w=0.5 l=250
+xrd ocasc IBB VSS sky130_fd_pr__res_high_po w=0.69 l=354.63
 
 * input pair, native so that the tail keeps its headroom at the bottom of y
 * weak inversion, longest l of the native bin and 43 um2 for flicker
@@ -83,9 +83,9 @@ xm10a load1 mirror deg1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 * matched to xm10a
 xm10b load2 mirror deg2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 9.8 kohm, 70 mV at 7 uA
-xr10a deg1 VSS VSS sky130_fd_pr__res_high_po w=1 l=30
+xr10a deg1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42.75
 * matched to xr10a
-xr10b deg2 VSS VSS sky130_fd_pr__res_high_po w=1 l=30
+xr10b deg2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42.75
 
 * cascode compensation
 * cc returns x to the source of the load cascode, so only the first node's own
