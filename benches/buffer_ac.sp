@@ -114,5 +114,31 @@ let i_source = @m.xbuf.xm10.msky130_fd_pr__pfet_01v8_lvt[id]
 let i_sink = @m.xbuf.xm9.msky130_fd_pr__nfet_01v8[id]
 let class_a_margin = i_source/(i_source - i_sink)
 print class_a_margin
+
+* least vds - vdsat over the signal path at both ends of the swing
+* each op is a new plot, so the vectors are made and printed inside the loop
+foreach end 0.2 -0.2
+  alter vin dc=$end
+  op
+  let margin = vector(11)
+  let margin[0] = abs(@m.xbuf.xm0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xm0.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[1] = abs(@m.xbuf.xm1.msky130_fd_pr__nfet_05v0_nvt[vds]) - abs(@m.xbuf.xm1.msky130_fd_pr__nfet_05v0_nvt[vdsat])
+  let margin[2] = abs(@m.xbuf.xm2.msky130_fd_pr__nfet_05v0_nvt[vds]) - abs(@m.xbuf.xm2.msky130_fd_pr__nfet_05v0_nvt[vdsat])
+  let margin[3] = abs(@m.xbuf.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuf.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[4] = abs(@m.xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[5] = abs(@m.xbuf.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuf.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[6] = abs(@m.xbuf.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuf.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[7] = abs(@m.xbuf.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xm7.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[8] = abs(@m.xbuf.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xm8.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[9] = abs(@m.xbuf.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xm9.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[10] = abs(@m.xbuf.xm10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuf.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  if $end > 0
+    let headroom_high_mv = vecmin(margin)*1e3
+    print headroom_high_mv
+  else
+    let headroom_low_mv = vecmin(margin)*1e3
+    print headroom_low_mv
+  end
+end
 .endc
 .end

@@ -27,15 +27,17 @@ xrf10 vbp vb10 VSS sky130_fd_pr__res_high_po w=0.35 l=321.17 ; 300k, as rf0
 xcf10 vb10 VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, as cf0
 
 * input pair
+* a 5 V native pair, because the 3.3 V one keeps only 0.05 V of vgs at ff and 105 C and left
+* saturation at the positive peak with 1.62 V. This one sits 0.12 V higher at every corner.
 xm0 tail ib0 VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; 14x unit, 140 uA, the largest share of the supply
-xm1 f1 FB tail VSS sky130_fd_pr__nfet_03v3_nvt w=240 l=0.9 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 ; native for the low end of INP, gm/id near 21 for noise
-xm2 f2 INP tail VSS sky130_fd_pr__nfet_03v3_nvt w=240 l=0.9 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 ; as m1
+xm1 f1 FB tail VSS sky130_fd_pr__nfet_05v0_nvt w=240 l=0.9 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 ; 5 V native at its shortest l, gm/id near 25 at tt for noise
+xm2 f2 INP tail VSS sky130_fd_pr__nfet_05v0_nvt w=240 l=0.9 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 ; as m1
 
 * folding mirror and cascodes
-xm3 f1 d7 s3 VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 ; 84 uA, wider keeps vdsat near 0.2 V, short for a fast d7 pole
-xm4 f2 d7 s4 VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 ; as m3
-xr3 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=8.33 ; 2.2k, 0.18 V drop, more leaves the pair no headroom at ss_hot
-xr4 VDD s4 VSS sky130_fd_pr__res_high_po w=1.41 l=8.33 ; as r3
+xm3 f1 d7 s3 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 ; 84 uA, l = 0.6 for the vth that m5's room takes at ff_hot, w for a low vdsat
+xm4 f2 d7 s4 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 ; as m3
+xr3 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=7.4 ; 2k, 0.17 V drop, more leaves m3 no headroom at ss_hot
+xr4 VDD s4 VSS sky130_fd_pr__res_high_po w=1.41 l=7.4 ; as r3
 xm5 d7 vcp f1 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; moderate inversion, wide for the fold pole and a low vdsat
 xm6 o1 vcp f2 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; as m5
 xm7 d7 vbn s7 VSS sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 14 uA sink, large area against flicker, wide for o1 headroom at ff_hot
@@ -49,8 +51,9 @@ xm10 OUT vb10 s10 VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=20 ad=14.5 as=15.
 xr10 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=2.96 ; 960 ohm, rref / 25
 
 * compensation
-xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 1.9 pF, with rz the margin in the filter, where x3 makes r3 a lighter load at 100 mhz
-xrz cz OUT VSS sky130_fd_pr__res_high_po w=2.85 l=13 ; 1.6k, zero above the unity gain; 2k flattened the loop gain out to 220 mhz
+xcca o1 cz sky130_fd_pr__cap_mim_m3_1 w=24 l=24 ; half of 2.3 pF, two plates within the generator's 30 um
+xccb o1 cz sky130_fd_pr__cap_mim_m3_1 w=24 l=24 ; as cca
+xrz cz OUT VSS sky130_fd_pr__res_high_po w=2.85 l=9 ; 1.2k, with 1.6k the 5 V pair's larger gm held the loop gain above 1 out to 170 mhz
 
 * wire estimates
 cw_f1 f1 VSS 10f
