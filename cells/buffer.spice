@@ -51,9 +51,9 @@ xm10 OUT vb10 s10 VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=20 ad=14.5 as=15.
 xr10 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=2.96 ; 960 ohm, rref / 25
 
 * compensation
-xcca o1 cz sky130_fd_pr__cap_mim_m3_1 w=24 l=24 ; half of 2.3 pF, two plates within the generator's 30 um
-xccb o1 cz sky130_fd_pr__cap_mim_m3_1 w=24 l=24 ; as cca
-xrz cz OUT VSS sky130_fd_pr__res_high_po w=2.85 l=9 ; 1.2k, with 1.6k the 5 V pair's larger gm held the loop gain above 1 out to 170 mhz
+xcca o1 cz sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; half of 2.5 pF, two plates within the generator's 30 um
+xccb o1 cz sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; as cca
+xrz cz OUT VSS sky130_fd_pr__res_high_po w=2.85 l=10 ; 1.3k, with 1.6k the 5 V pair's larger gm held the loop gain above 1 out to 170 mhz
 
 * wire estimates
 cw_f1 f1 VSS 10f
