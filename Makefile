@@ -3,8 +3,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= filter_ac
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps filter test pytest signoff sim
+.PHONY: all deps filter test pytest signoff sim layout layout-png
 
 all: filter
 
@@ -23,7 +26,7 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q
 
-signoff: deps
+signoff: deps layout
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -35,3 +38,16 @@ signoff: deps
 # one bench at one corner while designing
 sim: deps
 	signoff sim signoff/athryx.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# the conveyor's layout from its script. magic ends with status 0 even when the script
+# fails, so the gds is removed first and must be there afterwards.
+layout:
+	@command -v magic >/dev/null || { echo "magic is not on PATH"; exit 1; }
+	@mkdir -p build/layout
+	@rm -f build/layout/ccii.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccii.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@test -s build/layout/ccii.gds || { grep -i error build/layout/magic.log; exit 1; }
+
+# doc/ccii_layout.png, generated from the built layout
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/ccii.gds doc/ccii_layout.png
