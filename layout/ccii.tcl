@@ -58,17 +58,20 @@ set devices {
 }
 
 # placement
-# the bottom row hangs from y = 0, the top row stands on the channel. a number in a row
-# sets the gap to the next device; the input pair sits close inside one thick-oxide area.
+# the bottom row hangs from y = 0, the top row stands on the channel. a number in the
+# bottom row sets the gap to the next device; the input pair sits close inside one
+# thick-oxide area. a top group starts at a bottom device's left edge, after the group
+# before it, or centred between two bottom devices.
 set bottom {
-    xrpc2 xrpc xrd xrb5 xrb3 xrb6 xmb5 xmb3 xmb6 xmb4 xmnc xcdn xcdo xmb1 xmb2 xmtail
+    xmb5 xmb3 xmb6 xmb4 xmnc xcdn xcdo xmb1 xmb2 xmtail
     3 xmdummy_0 0.6 xm1_0 0.6 xm2_0 0.6 xm2_1 0.6 xm1_1 0.6 xmdummy_1 3
     xm10a_0 xm10b_0 xm10b_1 xm10a_1 xr10a xr10b xm11a_0 xm11b_0 xm11b_1 xm11a_1
     xcc xr6 xr7 xm7 xm7c xmrc xrr xmr xm9c xm9 xr9 xr8
 }
 set top {
-    {left xrpc2 {xcdp xcdp2 xmpb xmpbc xmpc xmpc2 xmp4 xmp5}}
-    {left xmdummy_0 {xm3_0 xm4_0 xm4_1 xm3_1 xm5a_0 xm5b_0 xm5b_1 xm5a_1}}
+    {left xmb5 {xrpc2 xrpc xrd xrb5 xrb3 xrb6}}
+    {after 3 {xcdp xcdp2 xmpb xmpbc xmpc xmpc2 xmp4 xmp5}}
+    {after 3 {xm3_0 xm4_0 xm4_1 xm3_1 xm5a_0 xm5b_0 xm5b_1 xm5a_1}}
     {center {xm7c xm9c} {xm6c xm6 xm8 xm8c}}
 }
 set gap 1.5
@@ -76,13 +79,13 @@ set gap 1.5
 # channel tracks from the bottom row up, nets of the bottom row lowest, so that risers
 # from the two rows pass each other. joined nets meet on metal2 and need none.
 set tracks {
-    VDD branchdeg pcascdeg pcasc2deg rdeg rbottom xdeg zdeg deg1 deg2 load2 load1 tail Y XS
-    IBA IBB ncasc ocasc mirror X Z s6 s8 pcascsource pcsource fold1 fold2 first pcasc2 pcasc
-    pbias pdiode
+    VDD rdeg rbottom xdeg zdeg deg1 deg2 load2 load1 tail Y XS IBA branchdeg pcascdeg
+    pcasc2deg IBB ncasc ocasc mirror X Z s6 s8 fold1 fold2 first pcasc2 pcasc pbias
+    pcascsource pcsource pdiode VSS
 }
 set joins {xtop {xm6c xm6} ztop {xm8 xm8c} xbottom {xm7 xm7c} zbottom {xm9c xm9}}
 set ports {Y left XS left IBA left IBB left X right Z right}
-set pitch 0.8
+set pitch 0.7
 
 set generator {
     nfet sky130_fd_pr__nfet_01v8
@@ -135,9 +138,12 @@ foreach {name type w l nf count nets} $devices {
         set net($instance) $nets
         set length($instance) $l
         if {$type eq "res"} {
-            # an even segment count puts both ends on one side. magic's extracted length counts
-            # the bends, so each segment is shortened until that length equals the schematic's.
-            set segments [expr {$l > 28 ? 2 * int(ceil($l / 56.0)) : 1}]
+            # segments fit the row's height, and an even count puts both ends on one side.
+            # magic's extracted length counts the bends, so the segments are shortened until
+            # that length equals the schematic's. a segment off the 0.01 um grid comes out
+            # longer than asked, so it is rounded there.
+            set longest [expr {$name in $bottom ? 18.0 : 28.0}]
+            set segments [expr {$l > $longest ? 2 * int(ceil($l / (2 * $longest))) : 1}]
             if {$segments > 1} {
                 set segment [expr {($l - $w - 0.72 + $segments * ($w - 0.48)) / $segments}]
             } else {
@@ -145,7 +151,7 @@ foreach {name type w l nf count nets} $devices {
             }
             set code [string map {. p} [format %.2f $w]]
             set cell sky130_fd_pr__res_high_po_$code
-            set parameters [list l [snapped $segment] nx $segments viagb 100]
+            set parameters [list l [format %.2f $segment] nx $segments viagb 100]
             if {$segments > 1} {lappend parameters snake 1}
             set fingers($instance) $segments
             set finger($instance) $w
@@ -218,20 +224,26 @@ foreach name $tracks {
     incr index
 }
 
-# top row groups
+# top row groups, each group of pfets in one well
+set wells {}
 foreach group $top {
     lassign $group anchor reference members
     set width [expr {$gap * ([llength $members] - 1)}]
     foreach item $members {
         set width [expr {$width + 2 * $half_x($item)}]
     }
-    if {$anchor eq "left"} {
-        set x [expr {$center_x($reference) - $half_x($reference)}]
-    } else {
-        lassign $reference first second
-        set x [expr {($center_x($first) + $center_x($second) - $width) / 2.0}]
+    switch $anchor {
+        left {set x [expr {$center_x($reference) - $half_x($reference)}]}
+        after {set x [expr {$x - $gap + $reference}]}
+        center {
+            lassign $reference first second
+            set x [expr {($center_x($first) + $center_x($second) - $width) / 2.0}]
+        }
     }
+    set well 0
+    set start $x
     foreach item $members {
+        if {$kind($item) eq "pfet"} {set well 1}
         set x [expr {$x + $half_x($item)}]
         put $item $x [expr {$channel + $half_y($item)}]
         set row($item) top
@@ -239,6 +251,7 @@ foreach group $top {
         set right_gap($item) $gap
         set x [expr {$x + $half_x($item) + $gap}]
     }
+    if {$well} {lappend wells [list [expr {$start - 0.3}] [expr {$x - $gap + 0.3}]]}
 }
 
 # pins
@@ -261,7 +274,10 @@ foreach instance [array names kind] {
         lappend pins [list $instance b $bottom_plate [list [expr {$cx + 5}]] [expr {$cy + $half_y($instance) - 0.2}] cap_bottom]
         continue
     }
-    set ring_y [expr {$cy - $toward * $half_y($instance)}]
+    # a body tap faces its rail, or the channel where its net has a track
+    set body [lindex $net($instance) end]
+    set side [expr {[supply $instance $body] ? -$toward : $toward}]
+    set ring_y [expr {$cy + $side * $half_y($instance)}]
     if {$type eq "nvt"} {
         set ring_y [expr {$ring_y - 0.5}]
         set hx $half_x($instance)
@@ -271,7 +287,6 @@ foreach instance [array names kind] {
         cut mvpsubdiffcont $cx $ring_y [list [expr {2 * $hx}] 0.17]
         cut viali $cx $ring_y [list [expr {2 * $hx}] 0.17]
     }
-    set body [lindex $net($instance) end]
     lappend pins [list $instance b $body [list $cx] $ring_y ring]
     if {$type eq "res"} {
         set count $fingers($instance)
@@ -483,16 +498,17 @@ foreach pin $placed {
     }
 }
 
-# cell edges, supply rails and the link from the channel's VDD to its rail
+# cell edges, supply rails and the links from the channel's supply tracks to the rails
 set left_edge -4.0
 set right_edge [expr {$bottom_right + 3.0}]
-set link [expr {$left_edge + 1.5}]
 rect metal3 $left_edge [expr {$rail_low - 2.5}] $right_edge [expr {$rail_low - 0.5}]
 rect metal3 $left_edge [expr {$rail_high + 0.5}] $right_edge [expr {$rail_high + 2.5}]
-if {[info exists reach(VDD)]} {
-    lappend reach(VDD) $link
-    rect metal3 [expr {$link - 0.2}] [expr {$track(VDD) - 0.2}] [expr {$link + 0.2}] [expr {$rail_high + 1.0}]
-    cut via3 $link $track(VDD) 0.32
+foreach {name link rail} [list VDD -2.5 [expr {$rail_high + 1.0}] VSS -1.5 [expr {$rail_low - 1.0}]] {
+    if {![info exists reach($name)]} continue
+    lappend reach($name) $link
+    rect metal3 [expr {$link - 0.2}] $track($name) [expr {$link + 0.2}] $rail
+    centered metal3 $link $track($name) 0.4 0.4
+    cut via3 $link $track($name) 0.32
 }
 
 foreach name [array names reach] {
@@ -504,16 +520,11 @@ foreach name [array names reach] {
     rect metal4 [expr {$low - 0.2}] [expr {$track($name) - 0.2}] [expr {$high + 0.2}] [expr {$track($name) + 0.2}]
 }
 
-# one well under the top row
-set well_left $right_edge
-set well_right $left_edge
-foreach item [array names row] {
-    if {$row($item) eq "top"} {
-        set well_left [expr {min($well_left, $center_x($item) - $half_x($item) - 0.3)}]
-        set well_right [expr {max($well_right, $center_x($item) + $half_x($item) + 0.3)}]
-    }
+set well_high [expr {$rail_high - 0.5}]
+foreach span $wells {
+    lassign $span low high
+    rect nwell $low [expr {$channel - 0.3}] $high $well_high
 }
-rect nwell $well_left [expr {$channel - 0.3}] $well_right [expr {$rail_high - 0.5}]
 
 foreach entry $cuts {
     lassign $entry layer x y size
