@@ -66,7 +66,7 @@ set bottom {
     xmb5 xmb3 xmb6 xmb4 xmnc xcdn xcdo xmb1 xmb2 xmtail
     3 xmdummy_0 0.6 xm1_0 0.6 xm2_0 0.6 xm2_1 0.6 xm1_1 0.6 xmdummy_1 3
     xm10a_0 xm10b_0 xm10b_1 xm10a_1 xr10a xr10b xm11a_0 xm11b_0 xm11b_1 xm11a_1
-    xcc xr6 xr7 xm7 xm7c xmrc xrr xmr xm9c xm9 xr9 xr8
+    xcc xm7 xm7c xmrc xr6 xr7 xrr xr9 xr8 xmr xm9c xm9
 }
 set top {
     {left xmb5 {xrpc2 xrpc xrd xrb5 xrb3 xrb6}}
