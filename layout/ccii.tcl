@@ -61,7 +61,7 @@ set devices {
 # the bottom row hangs from y = 0, the top row stands on the channel. a number in the
 # bottom row sets the gap to the next device; the input pair sits close inside one
 # thick-oxide area. a top group starts at a bottom device's left edge, after the group
-# before it, or centred between two bottom devices.
+# before it, or centered between two bottom devices.
 set bottom {
     xmb5 xmb3 xmb6 xmb4 xmnc xcdn xcdo xmb1 xmb2 xmtail
     3 xmdummy_0 0.6 xm1_0 0.6 xm2_0 0.6 xm2_1 0.6 xm1_1 0.6 xmdummy_1 3

@@ -132,16 +132,21 @@ Two commands do all the set-up and the work on a fresh machine:
 |---|---|
 | `make filter` | installs the Python packages if missing, runs the trim search of the whole filter at tt, prints its figures and writes `build/response.png` |
 | `make test` | installs the Python packages if missing, runs the unit tests (`pytest`), then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws the conveyor with Magic from `layout/ccii.tcl` into `build/layout/ccii.gds` |
+| `make layout-png` | draws the built conveyor to `doc/ccii_layout.png` with KLayout |
 
 `make sim BENCH=filter_noise CORNER=ss_hot` runs one bench at one corner, without mismatch
 samples, while designing. `.ci/run` installs what CI needs and calls `make test`.
 
-Two configurations are signed off. signoff/athryx.toml holds the specification's rows (the
+Three configurations are signed off. signoff/athryx.toml holds the specification's rows (the
 locked signoff/athryx.limits.toml) and the project's own rows at the five corners of the
 specification. signoff/crossings.toml runs the whole filter where the five corners do not
 reach: passives against transistors (slow transistors with low RC at -40 C and 1.62 V, fast
 ones with high RC at 105 C and 1.98 V) for the cutoff, and supply against temperature (slow
-and cold at 1.98 V, fast and hot at 1.62 V) for cutoff, passband gain and THD. The results table
+and cold at 1.98 V, fast and hot at 1.62 V) for cutoff, passband gain and THD.
+signoff/ccii.toml judges the drawn conveyor: DRC in the kit's KLayout deck and in Magic's
+rules, LVS against cells/ccii.spice, and the locked row zx_2mhz on the capacitance
+extracted from the layout at the five corners. The results table
 above is written by `python3 -m athryx.results LABEL` from the last run of each
 configuration.
 
@@ -152,6 +157,7 @@ configuration.
 | cells/ | the hand-written subcircuits, one cell a file |
 | benches/ | block benches (plain ngspice decks) |
 | athryx/ | the Python that builds the whole-filter benches and turns simulator output into figures |
+| layout/ | the Magic script that draws the conveyor from the kit's device generators, and the script of its picture |
 | tests/ | pytest on known RC networks in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and the response plot |
+| doc/ | design review, design notes, the response plot and the conveyor's layout picture |
