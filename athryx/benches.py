@@ -18,6 +18,7 @@ CODES = range(8)
 NOMINAL_CODE = 3
 AC_SWEEP = "ac dec 50 1k 100meg"
 NOISE_SWEEP = "dec 40 1k 10meg"
+LOOP_SWEEP = "dec 20 100k 1g"
 TONE_HZ = 200e3
 STOP_TONE_HZ = 10e6
 
@@ -236,6 +237,7 @@ def func(corner):
 
 
 def loops(corner):
+    """Each follower's loop gain with its own terminations and the filter's loop opened for ac."""
     control = []
     outputs = []
     for probe in LOOP_PROBES:
@@ -243,14 +245,14 @@ def loops(corner):
         for run_name, source in (("v", voltage), ("i", current)):
             control += [
                 f"alter @{source}[acmag] = 1",
-                "ac dec 20 10k 1g",
+                f"ac {LOOP_SWEEP}",
                 f"wrdata {probe}_{run_name}.txt v({node}) i({voltage})",
                 f"alter @{source}[acmag] = 0",
                 "destroy all",
             ]
             outputs.append(f"{probe}_{run_name}.txt")
     text = deck(corner, f"loops at {corner.name}", circuit(corner, stimulus="quiet"),
-                "\n".join(control), probes=True)
+                "\n".join(control), probes=True, outer_loop_open=True)
     run(corner, "loops", text, outputs)
     for probe in LOOP_PROBES:
         freq, gain = tian_file_pair(corner.folder / f"{probe}_v.txt", corner.folder / f"{probe}_i.txt")

@@ -54,40 +54,68 @@ class Corner:
         (self.folder / ".spiceinit").write_text(SPICEINIT)
 
 
-def parent_cells(probes=False):
-    """Text of the parent cells, with Tian probes at every follower's feedback input if asked."""
+def parent_cells(probes=False, outer_loop_open=False, kick=None):
+    """Text of the parent cells, edited for a bench where asked.
+
+    probes puts Tian probes at every follower's feedback input, outer_loop_open
+    opens the filter's loop for ac at CCII2's Y, and kick adds the given current
+    source line into N1.
+    """
     text = "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in PARENT_CELLS)
     if probes:
         for subckt in ("integrator", "invamp"):
-            text = _insert_probe(text, subckt, "ccii")
-        text = _insert_probe(text, "athryx_lpf", "buffer")
+            text = _edit_instance(text, subckt, "ccii", _probe_lines)
+        text = _edit_instance(text, "athryx_lpf", "buffer", _probe_lines)
+    if outer_loop_open:
+        text = _edit_instance(text, "athryx_lpf", "integrator", _ac_break_lines, index=1)
+    if kick:
+        text = _edit_instance(text, "athryx_lpf", "invamp", lambda tokens: (tokens, [kick]))
     return text
 
 
-def _insert_probe(text, subckt, cell):
-    """Break the feedback join of one instance of cell in subckt and put a probe in it.
 
-    The feedback input is the fifth node of a ccii (XS) and of the buffer (FB).
+def _probe_lines(tokens):
+    """Break the feedback join of a ccii (XS, fifth node) or the buffer (FB) with a probe.
+
     The probe's sources start at ac 0, and the bench alters one at a time.
     """
+    driven = tokens[4]
+    tokens[5] = "feedback_probe"
+    return tokens, [
+        f"vprobe feedback_probe {driven} dc 0 ac 0",
+        "iprobe 0 feedback_probe dc 0 ac 0",
+    ]
+
+
+def _ac_break_lines(tokens):
+    """Feed CCII2's Y from N1 through 500 kohm and hold it with 40 pF, like the C1 bank.
+
+    Y is a gate, so its dc level stays that of N1, and above about 10 kHz the
+    filter's loop is open while every follower keeps its own terminations.
+    """
+    source = tokens[4]
+    tokens[4] = "y2_break"
+    return tokens, [
+        f"xbreak_resistor {source} y2_break VSS sky130_fd_pr__res_high_po w=0.35 l=501",
+        "xbreak_capacitor y2_break VSS sky130_fd_pr__cap_mim_m3_1 w=141.4 l=141.4",
+    ]
+
+
+def _edit_instance(text, subckt, cell, edit, index=0):
+    """Rewrite one instance of cell in subckt with edit(tokens) -> (tokens, lines after it)."""
     pattern = re.compile(rf"^(\.subckt {subckt}\b.*?^\.ends)", re.S | re.M | re.I)
     match = pattern.search(text)
     if not match:
         raise SimulationError(f"no subckt {subckt} in the parent cells")
-    body = match.group(1)
-    lines = body.splitlines()
-    hits = [i for i, line in enumerate(lines) if line.split() and line.split()[-1] == cell
-            and line.lower().startswith("x")]
-    if len(hits) != 1:
-        raise SimulationError(f"expected one {cell} instance in {subckt}, found {len(hits)}")
-    tokens = lines[hits[0]].split()
-    driven = tokens[4]
-    tokens[5] = "feedback_probe"
-    lines[hits[0]] = " ".join(tokens)
-    lines[hits[0] + 1 : hits[0] + 1] = [
-        f"vprobe feedback_probe {driven} dc 0 ac 0",
-        "iprobe 0 feedback_probe dc 0 ac 0",
-    ]
+    lines = match.group(1).splitlines()
+    hits = [i for i, line in enumerate(lines) if line.lower().startswith("x")
+            and cell in line.split()[1:]]
+    if len(hits) <= index:
+        raise SimulationError(f"{subckt} has no instance {index + 1} of {cell}")
+    where = hits[index]
+    tokens, extra = edit(lines[where].split())
+    lines[where] = " ".join(tokens)
+    lines[where + 1 : where + 1] = extra
     return text[: match.start()] + "\n".join(lines) + text[match.end() :]
 
 
@@ -98,13 +126,13 @@ def probe_path(probe):
     return prefix + "feedback_probe", f"v.{prefix}vprobe", f"i.{prefix}iprobe"
 
 
-def deck(corner, title, circuit, control, probes=False):
+def deck(corner, title, circuit, control, **edits):
     """A whole deck: models, leaf cells, parents, the bench circuit and its control block."""
     return "\n".join([
         title,
         f".include {corner.header}",
         f".include {corner.netlist}",
-        parent_cells(probes),
+        parent_cells(**edits),
         circuit,
         ".control",
         "set wr_singlescale",
