@@ -88,16 +88,17 @@ def _probe_lines(tokens):
 
 
 def _ac_break_lines(tokens):
-    """Feed CCII2's Y from N1 through 500 kohm and hold it with 40 pF, like the C1 bank.
+    """Feed CCII2's Y from N1 through 1 Mohm and hold it with 1 nF.
 
-    Y is a gate, so its dc level stays that of N1, and above about 10 kHz the
-    filter's loop is open while every follower keeps its own terminations.
+    Y is a gate, so its dc level stays that of N1. The break's pole sits at
+    160 Hz, 76 dB down at the loop sweep's start, while every follower keeps
+    its own terminations.
     """
     source = tokens[4]
     tokens[4] = "y2_break"
     return tokens, [
-        f"xbreak_resistor {source} y2_break VSS sky130_fd_pr__res_high_po w=0.35 l=501",
-        "xbreak_capacitor y2_break VSS sky130_fd_pr__cap_mim_m3_1 w=141.4 l=141.4",
+        f"xbreak_resistor {source} y2_break VSS sky130_fd_pr__res_high_po w=0.35 l=1003",
+        "xbreak_capacitor y2_break VSS sky130_fd_pr__cap_mim_m3_1 w=707 l=707",
     ]
 
 
