@@ -6,6 +6,10 @@ give the figure, so that a bench fails instead of printing a guess.
 """
 
 import numpy as np
+from scipy.signal import butter, sosfiltfilt
+
+
+GRID_POINTS = 20000
 
 
 class MeasureError(ValueError):
@@ -216,3 +220,86 @@ def model_cutoff_error_pct(transistor_cutoffs, model_cutoffs, target):
         raise MeasureError(f"the model gave no cutoff at code {code}")
     return 100 * abs(model - transistor_cutoffs[code]) / transistor_cutoffs[code]
 
+
+def _window(time, signal, start, stop, step):
+    """The record on a uniform grid from a tenth of the window before start up to stop.
+
+    The part before start is the baseline, and the last tenth up to stop is
+    where the step has settled.
+    """
+    time, signal = _transient(time, signal)
+    if not start < stop:
+        raise MeasureError("the window must end after the step")
+    before = start - 0.1 * (stop - start)
+    slack = 1e-6 * (stop - start)
+    if time[0] > before + slack or time[-1] < stop - slack:
+        raise MeasureError("the record does not span the baseline and the window")
+    grid = np.arange(before, stop + step / 2, step)
+    if grid.size < 64:
+        raise MeasureError("the window holds too few points")
+    return grid, np.interp(grid, time, signal)
+
+
+def _record_points(time, signal, start, stop):
+    """The record's own points from start to stop, where a peak between grid points stays whole."""
+    time, signal = _transient(time, signal)
+    return signal[(time >= start) & (time <= stop)]
+
+
+def _step_levels(grid, samples, start, stop):
+    """Baseline before the step, final level over the window's last tenth, and the change."""
+    baseline_part = samples[grid < start]
+    tail = samples[grid >= stop - 0.1 * (stop - start)]
+    baseline = np.mean(baseline_part)
+    final = np.mean(tail)
+    change = final - baseline
+    floor = max(10 * np.ptp(baseline_part), 1e-6 * max(abs(baseline), abs(final)))
+    if abs(change) <= floor:
+        raise MeasureError("no step stands out of the baseline")
+    if np.ptp(tail) > 0.01 * abs(change):
+        raise MeasureError("the response has not settled before the window ends")
+    return baseline, final, change
+
+
+def step_overshoot_pct(time, signal, start, stop):
+    """Overshoot of a step response past its final level, in percent of the change.
+
+    The step is applied at start, and the response must settle before stop. A
+    response that never passes its final level reads 0.
+    """
+    grid, samples = _window(time, signal, start, stop, (stop - start) / GRID_POINTS)
+    _, final, change = _step_levels(grid, samples, start, stop)
+    after = np.concatenate([samples[grid >= start], _record_points(time, signal, start, stop)])
+    excess = np.max((after - final) * np.sign(change))
+    return 100 * max(excess, 0.0) / abs(change)
+
+
+def high_frequency_residual(time, signal, start, stop, corner):
+    """Largest part of a transient above corner hertz, from the baseline to stop.
+
+    A fourth-order Butterworth high-pass runs forward and backward, so the
+    residual keeps its timing, is halved at corner and passes whole from about
+    1.5 corner up.
+    """
+    if not corner > 0:
+        raise MeasureError("the corner must be a positive frequency")
+    step = min(1 / (100 * corner), (stop - start) / GRID_POINTS)
+    grid, samples = _window(time, signal, start, stop, step)
+    sections = butter(4, corner, "highpass", fs=1 / step, output="sos")
+    residual = sosfiltfilt(sections, samples - samples[0])
+    return float(np.max(np.abs(residual)))
+
+
+def ring_pct(time, signal, start, stop, corner):
+    """The residual above corner hertz after a step, in percent of the step's change."""
+    grid, samples = _window(time, signal, start, stop, (stop - start) / GRID_POINTS)
+    _, _, change = _step_levels(grid, samples, start, stop)
+    return 100 * high_frequency_residual(time, signal, start, stop, corner) / abs(change)
+
+
+def largest_deviation(time, signal, start, stop):
+    """Largest distance of a transient from its level before start, from start to stop."""
+    grid, samples = _window(time, signal, start, stop, (stop - start) / GRID_POINTS)
+    baseline = np.mean(samples[grid < start])
+    after = np.concatenate([samples[grid >= start], _record_points(time, signal, start, stop)])
+    return float(np.max(np.abs(after - baseline)))

@@ -240,6 +240,119 @@ def test_model_error_at_the_transistors_best_code():
         measure.model_cutoff_error_pct(transistors, {4: 2.0e6}, 2.0e6)
 
 
+# steps and ringing
+
+STEP_AT = 1e-6
+STEP_END = 4e-6
+CORNER_HZ = 20e6
+
+
+def second_order_step(q, change=0.026, level=0.9, fn=2.0e6, points=40001):
+    """A second-order low-pass's step response from STEP_AT, on a record from 0 to STEP_END."""
+    time = np.linspace(0, STEP_END, points)
+    zeta = 1 / (2 * q)
+    omega = 2 * np.pi * fn
+    damped = omega * np.sqrt(1 - zeta**2)
+    after = np.clip(time - STEP_AT, 0, None)
+    unit = 1 - np.exp(-zeta * omega * after) * (
+        np.cos(damped * after) + zeta * omega / damped * np.sin(damped * after))
+    return time, level + change * unit
+
+
+def decaying_tone(time, amplitude, frequency, start=STEP_AT, decay=100e-9):
+    after = np.clip(time - start, 0, None)
+    return amplitude * np.exp(-after / decay) * np.sin(2 * np.pi * frequency * after)
+
+
+@pytest.mark.parametrize("q, expected", [(1 / np.sqrt(2), 4.32), (1.0, 16.30)])
+@pytest.mark.parametrize("change", [0.026, -0.026])
+def test_overshoot_of_second_order_steps(q, expected, change):
+    time, signal = second_order_step(q, change)
+    zeta = 1 / (2 * q)
+    exact = 100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta**2))
+    assert exact == pytest.approx(expected, abs=0.01)
+    assert measure.step_overshoot_pct(time, signal, STEP_AT, STEP_END) == pytest.approx(exact, abs=0.02)
+
+
+def test_overshoot_of_a_damped_step_reads_zero():
+    time, signal = second_order_step(0.5 + 1e-6)
+    assert measure.step_overshoot_pct(time, signal, STEP_AT, STEP_END) == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("change", [0.026, -0.026])
+def test_ring_above_the_corner_is_picked_up(change):
+    time, signal = second_order_step(1 / np.sqrt(2), change)
+    quiet = measure.ring_pct(time, signal, STEP_AT, STEP_END, CORNER_HZ)
+    assert quiet < 0.3
+
+    ringing = signal + decaying_tone(time, 0.02 * abs(change), 60e6)
+    assert measure.ring_pct(time, ringing, STEP_AT, STEP_END, CORNER_HZ) == pytest.approx(2.0, abs=0.2)
+    assert measure.step_overshoot_pct(time, ringing, STEP_AT, STEP_END) > 4.32
+
+    slow = signal + decaying_tone(time, 0.02 * abs(change), 5e6, decay=300e-9)
+    assert measure.ring_pct(time, slow, STEP_AT, STEP_END, CORNER_HZ) < 0.3
+
+
+def test_supply_kick_figures():
+    time = np.linspace(0, STEP_END, 40001)
+    quiet = np.full_like(time, 0.9)
+    assert measure.largest_deviation(time, quiet, STEP_AT, STEP_END) == pytest.approx(0, abs=1e-12)
+    assert measure.high_frequency_residual(time, quiet, STEP_AT, STEP_END, CORNER_HZ) == pytest.approx(0, abs=1e-12)
+
+    kick = decaying_tone(time, 3e-3, 60e6)
+    peak = np.max(np.abs(kick))
+    assert measure.largest_deviation(time, quiet - kick, STEP_AT, STEP_END) == pytest.approx(peak, rel=1e-3)
+    assert measure.high_frequency_residual(time, quiet - kick, STEP_AT, STEP_END, CORNER_HZ) == pytest.approx(
+        peak, rel=0.05)
+
+    slow = quiet + decaying_tone(time, 3e-3, 2e6, decay=1e-6)
+    assert measure.largest_deviation(time, slow, STEP_AT, STEP_END) > 2e-3
+    assert measure.high_frequency_residual(time, slow, STEP_AT, STEP_END, CORNER_HZ) < 0.1e-3
+
+
+def garbled_steps():
+    time, signal = second_order_step(1 / np.sqrt(2))
+    broken = signal.copy()
+    broken[20000] = np.nan
+    unsettled = signal + decaying_tone(time, 0.01, 1e6, decay=10e-6)
+    flat = np.full_like(time, 0.9)
+    return {
+        "empty": (np.array([]), np.array([]), STEP_AT, STEP_END),
+        "lengths": (time, signal[:-1], STEP_AT, STEP_END),
+        "nan": (time, broken, STEP_AT, STEP_END),
+        "unsettled": (time, unsettled, STEP_AT, STEP_END),
+        "flat": (time, flat, STEP_AT, STEP_END),
+        "reversed": (time, signal, STEP_END, STEP_AT),
+        "past the end": (time, signal, STEP_AT, 2 * STEP_END),
+        "no baseline": (time, signal, 0.05e-6, STEP_END),
+    }
+
+
+@pytest.mark.parametrize("case", list(garbled_steps()))
+def test_step_figures_refuse_garbled_records(case):
+    time, signal, start, stop = garbled_steps()[case]
+    with pytest.raises(measure.MeasureError):
+        measure.step_overshoot_pct(time, signal, start, stop)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_pct(time, signal, start, stop, CORNER_HZ)
+
+
+@pytest.mark.parametrize("case", ["empty", "lengths", "nan", "reversed", "past the end", "no baseline"])
+def test_supply_figures_refuse_garbled_records(case):
+    time, signal, start, stop = garbled_steps()[case]
+    with pytest.raises(measure.MeasureError):
+        measure.largest_deviation(time, signal, start, stop)
+    with pytest.raises(measure.MeasureError):
+        measure.high_frequency_residual(time, signal, start, stop, CORNER_HZ)
+
+
+def test_residual_needs_a_corner():
+    time, signal = second_order_step(1 / np.sqrt(2))
+    for corner in (0, -CORNER_HZ, np.nan):
+        with pytest.raises(measure.MeasureError):
+            measure.high_frequency_residual(time, signal, STEP_AT, STEP_END, corner)
+
+
 # simulator output files
 
 def test_wrdata_complex_and_real(tmp_path):
@@ -278,4 +391,5 @@ def test_noise_device_totals():
         "onoise_total.m.xdut.xm1.msky130_fd_pr__nfet_01v8.1overf": np.array([0.4]),
     }
     assert _device_totals(totals) == {"r.xdut.xr.rbody": 2.0, "m.xdut.xm1.msky130_fd_pr__nfet_01v8": 1.0}
+
 
