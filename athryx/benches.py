@@ -23,6 +23,13 @@ BREAK_OFFSET_LIMIT = 1e-6
 OUTER_LOOP_SHARE_LIMIT = 0.05
 TONE_HZ = 200e3
 STOP_TONE_HZ = 10e6
+KICK_AMPS = 10e-6
+KICK_SECONDS = 1e-6
+SUPPLY_STEP_VOLTS = 0.05
+SUPPLY_STEP_SECONDS = 4e-6
+KICK_STOP_SECONDS = 7e-6
+EDGE_SECONDS = 1e-9
+RING_CORNER_HZ = 20e6
 
 
 def figure(name, value):
@@ -30,7 +37,10 @@ def figure(name, value):
 
 
 def circuit(corner, code=NOMINAL_CODE, stimulus="ac", amplitude=0.0, noiseless_source=False):
-    """The filter with its bench: supply, VCM through 10 ohm, IN and TRIM through 1 kohm, ADC load."""
+    """The filter with its bench: supply, VCM through 10 ohm, IN and TRIM through 1 kohm, ADC load.
+
+    The "supply-step" stimulus holds IN quiet and steps VDD up by SUPPLY_STEP_VOLTS.
+    """
     vdd = corner.vdd
     bits = [(code >> bit) & 1 for bit in range(3)]
     if stimulus == "power-up":
@@ -44,6 +54,10 @@ def circuit(corner, code=NOMINAL_CODE, stimulus="ac", amplitude=0.0, noiseless_s
         trims = [f"vtrim{bit} trim{bit}_source 0 pwl(0 0 1u {bits[bit] * vdd})" for bit in range(3)]
     else:
         supply = f"vsupply vdd 0 dc {vdd}"
+        if stimulus == "supply-step":
+            rise = SUPPLY_STEP_SECONDS + EDGE_SECONDS
+            supply += (f" pwl(0 {vdd} {SUPPLY_STEP_SECONDS} {vdd}"
+                       f" {rise} {vdd + SUPPLY_STEP_VOLTS})")
         common = f"vcommon vcm_source 0 dc {vdd / 2}"
         if stimulus == "sine":
             source = [f"vinput in_source 0 dc {vdd / 2} sin({vdd / 2} {amplitude} {TONE_HZ})"]
@@ -302,6 +316,43 @@ def tian_file_pair(voltage_path, current_path):
     return freq, measure.tian_loop_gain(v1, i1, v2, i2)
 
 
+def kick(corner):
+    """A current step into N1 and later a VDD step, at the best trim code.
+
+    The step of KICK_AMPS gives about 26 mV at OUT through R3, small signal for
+    every stage.
+    """
+    best, _, _ = search(corner, "kick")
+    rise = KICK_SECONDS + EDGE_SECONDS
+    source = f"ikick VSS n1 pwl(0 0 {KICK_SECONDS} 0 {rise} {KICK_AMPS})"
+    control = "\n".join([
+        "option reltol=1e-5 vntol=1e-8 method=gear",
+        f"tran 0.1n {KICK_STOP_SECONDS} 0 0.25n",
+        "wrdata kick.txt v(out) v(vdd)",
+    ])
+    text = deck(corner, f"kick at {corner.name}", circuit(corner, best, "supply-step"), control,
+                kick=source)
+    (path,) = run(corner, "kick", text, ["kick.txt"])
+    data = read_wrdata(path)
+    time = vector(data, "time", path)
+    out = vector(data, "v(out)", path)
+    figure("best_code", best)
+
+    # current step
+    window = (KICK_SECONDS, SUPPLY_STEP_SECONDS)
+    figure("kick_overshoot_pct", measure.step_overshoot_pct(time, out, *window))
+    figure("kick_ring_pct", measure.ring_pct(time, out, *window, RING_CORNER_HZ))
+
+    # supply step
+    window = (SUPPLY_STEP_SECONDS, KICK_STOP_SECONDS)
+    supply = measure.largest_deviation(time, vector(data, "v(vdd)", path), *window)
+    if abs(supply - SUPPLY_STEP_VOLTS) > 0.01 * SUPPLY_STEP_VOLTS:
+        raise measure.MeasureError(f"VDD moved by {supply * 1e3:.3g} mV, not by the step")
+    figure("supply_ring_mv", 1e3 * measure.largest_deviation(time, out, *window))
+    figure("supply_ring_hf_mv",
+           1e3 * measure.high_frequency_residual(time, out, *window, RING_CORNER_HZ))
+
+
 def idle(corner):
     control = "\n".join(["tran 5n 10u 0 5n", "wrdata idle.txt i(vsupply)"])
     text = deck(corner, f"idle at {corner.name}",
@@ -323,6 +374,7 @@ BENCHES = {
     "filter_thd": filter_thd,
     "func": func,
     "loops": loops,
+    "kick": kick,
     "idle": idle,
 }
 

@@ -69,9 +69,26 @@ def parent_cells(probes=False, outer_loop_open=False, kick=None):
     if outer_loop_open:
         text = _edit_instance(text, "athryx_lpf", "integrator", _ac_break_lines, index=1)
     if kick:
+        missing = set(kick.lower().split()[1:3]) - _nets(text, "athryx_lpf")
+        if missing:
+            raise SimulationError(f"athryx_lpf has no net {', '.join(sorted(missing))} for the kick")
         text = _edit_instance(text, "athryx_lpf", "invamp", lambda tokens: (tokens, [kick]))
     return text
 
+
+def _nets(text, subckt):
+    """Every net that the ports and element lines of subckt name, in lower case."""
+    match = re.search(rf"^\.subckt {subckt}\b.*?^\.ends", text, re.S | re.M | re.I)
+    if not match:
+        raise SimulationError(f"no subckt {subckt} in the parent cells")
+    nets = set()
+    for line in match.group(0).lower().splitlines():
+        tokens = [token for token in line.split() if "=" not in token]
+        if line.startswith(".subckt"):
+            nets.update(tokens[2:])
+        elif line.startswith(("x", "r", "c", "m", "v", "i")) and len(tokens) > 2:
+            nets.update(tokens[1:-1] if line.startswith("x") else tokens[1:3])
+    return nets
 
 
 def _probe_lines(tokens):

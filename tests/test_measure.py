@@ -7,6 +7,7 @@ import pytest
 
 from athryx import measure, post
 from athryx.benches import _device_totals, tian_file_pair
+from athryx.deck import SimulationError, parent_cells
 from athryx.spicedata import DataError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -393,3 +394,11 @@ def test_noise_device_totals():
     assert _device_totals(totals) == {"r.xdut.xr.rbody": 2.0, "m.xdut.xm1.msky130_fd_pr__nfet_01v8": 1.0}
 
 
+# bench decks
+
+def test_kick_goes_into_a_net_of_the_filter():
+    text = parent_cells(kick="ikick VSS n1 dc 0")
+    filter_part = text[text.lower().index(".subckt athryx_lpf"):]
+    assert "ikick VSS n1 dc 0" in filter_part[:filter_part.lower().index(".ends")]
+    with pytest.raises(SimulationError):
+        parent_cells(kick="ikick VSS n9 dc 0")
