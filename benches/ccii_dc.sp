@@ -39,111 +39,103 @@ option numdgt=7
 
 op
 let vmid = 0.5 * v(vdd)
-let vlo = vmid - 0.25
-let vhi = vmid + 0.25
+let vlo = vmid - 0.2
+let vhi = vmid + 0.2
 set mid = "$&vmid"
 set lo = "$&vlo"
 set hi = "$&vhi"
 
-save i(vddsense) v(ysource) i(vxsense) i(vzsense) i(vzsense2) @m.xdut.xm6.msky130_fd_pr__pfet_01v8_lvt[id]
+set nmos = ( xmb1 xmtail xmb2 xmb3 xmb4 xmb5 xmb6 xmnc xm10a xm10b xm11a xm11b xm7 xm7c xm9 xm9c xmr xmrc )
+set pmos = ( xmpb xmp4 xmp5 xm3 xm4 )
+set pmos_lvt = ( xmpbc xmpc xmpc2 xm5a xm5b xm6 xm6c xm8 xm8c )
+set native = ( xm1 xm2 )
+save i(vddsense) v(ysource) i(vxsense) i(vzsense) i(vzsense2)
+foreach d $nmos
+  save @m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vdsat]
+end
+foreach d $pmos
+  save @m.xdut.{$d}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.{$d}.msky130_fd_pr__pfet_01v8[vdsat]
+end
+foreach d $pmos_lvt
+  save @m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+end
+foreach d $native
+  save @m.xdut.{$d}.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xdut.{$d}.msky130_fd_pr__nfet_03v3_nvt[vdsat]
+end
 
-* current gain, relative to the mid point so that offset drops out
+* current gain with z at vcm, against its small-signal value at the mid point
 dc vysource $lo $hi 5m
 let vy = v(ysource) - $mid
-let ix = i(vxsense)
-let iz = i(vzsense)
-let mid = 50
-let dix = ix - ix[mid]
-let diz = iz - iz[mid]
+let dix = i(vxsense) - i(vxsense)[40]
+let diz = i(vzsense) - i(vzsense)[40]
+let gain_mid = (diz[41] - diz[39]) / (dix[41] - dix[39])
 let n = 0
+let deviation = 0
 let gmin = 10
-let gmax = 0
-repeat 101
+let gmax = -10
+repeat 81
   if abs(vy[n]) ge 0.05
     let g = diz[n] / dix[n]
-    if g lt gmin
-      let gmin = g
-    end
-    if g gt gmax
-      let gmax = g
-    end
+    let gmin = min(gmin, g)
+    let gmax = max(gmax, g)
+    let deviation = max(deviation, abs(g / gain_mid - 1))
   end
   let n = n + 1
 end
+let ai_dev = 100 * deviation
+echo "current_gain_mid = $&gain_mid"
 echo "current_gain_min = $&gmin"
 echo "current_gain_max = $&gmax"
+echo "current_gain_dev_pct = $&ai_dev"
 
 * yzy from the unloaded copy
-let iz2 = i(vzsense2)
-let slope = abs(deriv(iz2) / deriv(vy))
+let slope = abs(deriv(i(vzsense2)) / deriv(vy))
 let yzy_max = 1e6 * vecmax(slope)
-let yzy_span = 1e6 * (iz2[100] - iz2[0]) / (vy[100] - vy[0])
+let yzy_span = 1e6 * (i(vzsense2)[80] - i(vzsense2)[0]) / (vy[80] - vy[0])
 echo "yzy_max_us = $&yzy_max"
 echo "yzy_span_us = $&yzy_span"
 
-let m6 = 1e6 * vecmin(@m.xdut.xm6.msky130_fd_pr__pfet_01v8_lvt[id])
-echo "m6_min_ua = $&m6"
-
-* headroom with z tracking y: the unloaded copy over the input range, the loaded one
-* over the signal swing, where the class-a currents peak
-alter ezhold gain = 1
-set nmos = ( xmb1 xmtail xmb2 xmb3 xmb4 xmb5 xmb6 xmnc xm10a xm10b xm11a xm11b xm7 xm7c xm9 xm9c xmr xmrc )
-set pmos = ( xmpb xmpbc xmpc xmpc2 xmp4 xmp5 xm3 xm4 xm5a xm5b xm6 xm6c xm8 xm8c )
-set native = ( xm1 xm2 )
-foreach inst xdut xdut2
-foreach d $nmos
-  save @m.{$inst}.{$d}.msky130_fd_pr__nfet_01v8[vds] @m.{$inst}.{$d}.msky130_fd_pr__nfet_01v8[vdsat]
-end
-foreach d $pmos
-  save @m.{$inst}.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.{$inst}.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-end
-foreach d $native
-  save @m.{$inst}.{$d}.msky130_fd_pr__nfet_03v3_nvt[vds] @m.{$inst}.{$d}.msky130_fd_pr__nfet_03v3_nvt[vdsat]
-end
-end
-
-foreach pass 1 2
-  if $pass eq 1
-    set inst = xdut2
-    dc vysource 0.5 1.1 10m
-  else
-    set inst = xdut
-    dc vysource $lo $hi 10m
-  end
+* least vds - vdsat of every device, z held at vcm, following y and mirroring it
+foreach zgain -1 0 1
+  alter ezhold gain = $zgain
+  dc vysource $lo $hi 10m
   let worst = 10
-  set worstname = none
+  set worst_device = none
   foreach d $nmos
-    let m = vecmin(abs(@m.{$inst}.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$inst}.{$d}.msky130_fd_pr__nfet_01v8[vdsat]))
+    let m = vecmin(abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vdsat]))
     if m lt worst
       let worst = m
-      set worstname = $d
+      set worst_device = $d
     end
   end
   foreach d $pmos
-    let m = vecmin(abs(@m.{$inst}.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$inst}.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    let m = vecmin(abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8[vdsat]))
     if m lt worst
       let worst = m
-      set worstname = $d
+      set worst_device = $d
+    end
+  end
+  foreach d $pmos_lvt
+    let m = vecmin(abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    if m lt worst
+      let worst = m
+      set worst_device = $d
     end
   end
   foreach d $native
-    let m = vecmin(abs(@m.{$inst}.{$d}.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.{$inst}.{$d}.msky130_fd_pr__nfet_03v3_nvt[vdsat]))
+    let m = vecmin(abs(@m.xdut.{$d}.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_03v3_nvt[vdsat]))
     if m lt worst
       let worst = m
-      set worstname = $d
+      set worst_device = $d
     end
   end
-  let worst = 1000 * worst
-  if $pass eq 1
-    echo "headroom_min_mv = $&worst"
-    echo "headroom_min_device $worstname"
-  else
-    echo "headroom_swing_mv = $&worst"
-    echo "headroom_swing_device $worstname"
-  end
+  let worst_mv = 1000 * worst
+  echo "headroom_mv = $&worst_mv"
+  echo "least headroom with z gain $zgain in $worst_device"
 end
 
 * supply current of the loaded conveyor alone, from a transient
+alter ezhold gain = 0
 tran 10n 20u
 meas tran idd_avg avg i(vddsense) from=18u to=20u
 let idd_ua = 1e6 * idd_avg

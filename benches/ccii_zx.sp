@@ -37,12 +37,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* the standing output current, from the ibb pin: the sinks are 10.2 times xmr, which
-* carries ibb and xmp5's 1.7 ua, so i_out is 11.6 ibb at tt and 10.9 to 12.3 ibb over the
+* the standing output current, from the ibb pin: the sinks are 9.48 times xmr, which
+* carries ibb and xmp5's 1.8 ua, so i_out is 11.2 ibb at tt and 10.7 to 11.8 ibb over the
 * corners. device currents cannot be probed once the cell is extracted.
 save v(x) v(lone) i(vibb)
 op
-let iout = 11.6 * i(vibb)
+let iout = 11.2 * i(vibb)
 let iout_ua = 1e6 * iout
 echo "iout_ua = $&iout_ua"
 set iout = "$&iout"
