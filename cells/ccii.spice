@@ -39,8 +39,10 @@ xmb6 pcasc2 IBB pcasc2deg VSS sky130_fd_pr__nfet_01v8 w=2.49 l=2 ad=0.7221 as=0.
 xrb6 pcasc2deg VSS VSS sky130_fd_pr__res_high_po w=0.69 l=214.77
 * small diode in strong inversion, its vsg adds to xrpc2's drop
 xmpc2 pcasc2 pcasc2 pcsource VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 84 kohm, m6 and m8 get the room at the positive peak and m8c keeps its own at ss_hot
-xrpc2 VDD pcsource VSS sky130_fd_pr__res_high_po w=0.69 l=176
+* 133 kohm. m6 and m8 near the edge of saturation at the signal peak give the hd2, so
+* they get this room ahead of m6c and m8c, which leave saturation at the ends of the dc
+* sweep at ss_hot and ff_hot
+xrpc2 VDD pcsource VSS sky130_fd_pr__res_high_po w=0.69 l=280
 
 * 1.1 uA
 xmp4 ncasc pbias VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
