@@ -1,60 +1,61 @@
 # device sizes and nets, as in cells/ccii.spice
 # w is the total width, nf the fingers, parts the instances that share them for matching.
+# xmpb's 35 um is drawn as two fingers of the row's height; lvs adds parallel fingers.
 # resistors give width and total length; the snake's segments follow from the length.
 set devices {
-    xmb1    nfet 5     1      5  1 {IBA IBA VSS VSS}
-    xmtail  nfet 24    1      24 1 {tail IBA VSS VSS}
-    xmb2    nfet 2     1      2  1 {pbias IBA VSS VSS}
-    xmb5    nfet 1.21  2      1  1 {pbias IBB branchdeg VSS}
-    xmb3    nfet 2.42  2      1  1 {pcasc IBB pcascdeg VSS}
-    xmb4    nfet 0.5   1      1  1 {pcasc2 IBA VSS VSS}
-    xmb6    nfet 2.49  2      1  1 {pcasc2 IBB pcasc2deg VSS}
-    xmnc    nfet 0.5   8      1  1 {ncasc ncasc VSS VSS}
-    xmrc    nfet 3.53  0.5    1  1 {IBB ocasc rbottom VSS}
-    xmr     nfet 14.14 2      1  1 {rbottom IBB rdeg VSS}
-    xm11a   nfet 8     0.5    1  2 {first ncasc load1 VSS}
-    xm11b   nfet 8     0.5    1  2 {mirror ncasc load2 VSS}
-    xm10a   nfet 4     1      1  2 {load1 mirror deg1 VSS}
-    xm10b   nfet 4     1      1  2 {load2 mirror deg2 VSS}
-    xm7c    nfet 36    0.5    4  1 {X ocasc xbottom VSS}
-    xm7     nfet 144   2      8  1 {xbottom IBB xdeg VSS}
-    xm9c    nfet 36    0.5    4  1 {Z ocasc zbottom VSS}
-    xm9     nfet 144   2      8  1 {zbottom IBB zdeg VSS}
-    xcdn    nfet 10    10     1  1 {VSS ncasc VSS VSS}
-    xcdo    nfet 10    10     1  1 {VSS ocasc VSS VSS}
-    xm1     nvt  48    0.9    4  2 {fold1 Y tail VSS}
-    xm2     nvt  48    0.9    4  2 {fold2 XS tail VSS}
-    xmdummy nvt  24    0.9    2  2 {VSS VSS VSS VSS}
-    xmpb    pfet 20    1      1  1 {pdiode pbias VDD VDD}
-    xmpbc   pfet 20    0.7    1  1 {pbias pcasc pdiode VDD}
-    xmpc    pfet 8     0.7    1  1 {pcasc pcasc pcascsource VDD}
-    xmpc2   pfet 2.66  0.7    1  1 {pcasc2 pcasc2 pcsource VDD}
-    xmp4    pfet 6.8   1      1  1 {ncasc pbias VDD VDD}
-    xmp5    pfet 6.8   1      1  1 {ocasc pbias VDD VDD}
-    xm3     pfet 120   1      4  2 {fold1 pbias VDD VDD}
-    xm4     pfet 120   1      4  2 {fold2 pbias VDD VDD}
-    xm5a    pfet 24    0.7    2  2 {first pcasc fold1 VDD}
-    xm5b    pfet 24    0.7    2  2 {mirror pcasc fold2 VDD}
-    xm6     pfet 24    0.8    4  1 {xtop first s6 VDD}
-    xm6c    pfet 100   0.5    8  1 {X pcasc2 xtop VDD}
-    xm8     pfet 24    0.8    4  1 {ztop first s8 VDD}
-    xm8c    pfet 100   0.5    8  1 {Z pcasc2 ztop VDD}
-    xcdp    pfet 10    10     1  1 {VDD pcasc VDD VDD}
-    xcdp2   pfet 10    10     1  1 {VDD pcasc2 VDD VDD}
-    xrb5    res  0.69  441.92 1  1 {branchdeg VSS VSS}
-    xrb3    res  0.69  221.15 1  1 {pcascdeg VSS VSS}
-    xrpc    res  0.69  234.19 1  1 {VDD pcascsource VSS}
-    xrb6    res  0.69  214.77 1  1 {pcasc2deg VSS VSS}
-    xrpc2   res  0.69  524.67 1  1 {VDD pcsource VSS}
-    xrd     res  0.69  354.63 1  1 {ocasc IBB VSS}
-    xr10a   res  1.41  42.75  1  1 {deg1 VSS VSS}
-    xr10b   res  1.41  42.75  1  1 {deg2 VSS VSS}
-    xr6     res  2.85  3.1    1  1 {VDD s6 VSS}
-    xr7     res  2.85  14.91  1  1 {xdeg VSS VSS}
-    xr8     res  2.85  3.1    1  1 {VDD s8 VSS}
-    xr9     res  2.85  14.91  1  1 {zdeg VSS VSS}
-    xrr     res  2.85  151.8  1  1 {rdeg VSS VSS}
-    xcc     mim  20    20     1  1 {load1 X}
+    xmb1    nfet     5     1      5  1 {IBA IBA VSS VSS}
+    xmtail  nfet     30    1      30 1 {tail IBA VSS VSS}
+    xmb2    nfet     2     1      2  1 {pbias IBA VSS VSS}
+    xmb5    nfet     1.21  2      1  1 {pbias IBB branchdeg VSS}
+    xmb3    nfet     2.42  2      1  1 {pcasc IBB pcascdeg VSS}
+    xmb4    nfet     0.5   1      1  1 {pcasc2 IBA VSS VSS}
+    xmb6    nfet     2.49  2      1  1 {pcasc2 IBB pcasc2deg VSS}
+    xmnc    nfet     0.5   14     1  1 {ncasc ncasc VSS VSS}
+    xmrc    nfet     7.06  0.5    1  1 {IBB ocasc rbottom VSS}
+    xmr     nfet     28.28 2      2  1 {rbottom IBB rdeg VSS}
+    xm11a   nfet     8     0.5    1  2 {first ncasc load1 VSS}
+    xm11b   nfet     8     0.5    1  2 {mirror ncasc load2 VSS}
+    xm10a   nfet     4     1      1  2 {load1 mirror deg1 VSS}
+    xm10b   nfet     4     1      1  2 {load2 mirror deg2 VSS}
+    xm7c    nfet     72    0.5    8  1 {X ocasc xbottom VSS}
+    xm7     nfet     268   2      16 1 {xbottom IBB xdeg VSS}
+    xm9c    nfet     72    0.5    8  1 {Z ocasc zbottom VSS}
+    xm9     nfet     268   2      16 1 {zbottom IBB zdeg VSS}
+    xcdn    nfet     10    10     1  1 {VSS ncasc VSS VSS}
+    xcdo    nfet     10    10     1  1 {VSS ocasc VSS VSS}
+    xm1     nvt      48    0.9    4  2 {fold1 Y tail VSS}
+    xm2     nvt      48    0.9    4  2 {fold2 XS tail VSS}
+    xmdummy nvt      24    0.9    2  2 {VSS VSS VSS VSS}
+    xmpb    pfet     35    1      2  1 {pdiode pbias VDD VDD}
+    xmpbc   pfet_lvt 20    0.7    1  1 {pbias pcasc pdiode VDD}
+    xmpc    pfet_lvt 8     0.7    1  1 {pcasc pcasc pcascsource VDD}
+    xmpc2   pfet_lvt 0.5   0.35   1  1 {pcasc2 pcasc2 pcsource VDD}
+    xmp4    pfet     7     1      1  1 {ncasc pbias VDD VDD}
+    xmp5    pfet     11.9  1      1  1 {ocasc pbias VDD VDD}
+    xm3     pfet     280   1      14 2 {fold1 pbias VDD VDD}
+    xm4     pfet     280   1      14 2 {fold2 pbias VDD VDD}
+    xm5a    pfet_lvt 40    0.7    4  2 {first pcasc fold1 VDD}
+    xm5b    pfet_lvt 40    0.7    4  2 {mirror pcasc fold2 VDD}
+    xm6     pfet_lvt 68    0.85   4  1 {xtop first s6 VDD}
+    xm6c    pfet_lvt 240   0.35   16 1 {X pcasc2 xtop VDD}
+    xm8     pfet_lvt 68    0.85   4  1 {ztop first s8 VDD}
+    xm8c    pfet_lvt 240   0.35   16 1 {Z pcasc2 ztop VDD}
+    xcdp    pfet_lvt 10    10     1  1 {VDD pcasc VDD VDD}
+    xcdp2   pfet_lvt 10    10     1  1 {VDD pcasc2 VDD VDD}
+    xrb5    res      0.69  441.92 1  1 {branchdeg VSS VSS}
+    xrb3    res      0.69  221.15 1  1 {pcascdeg VSS VSS}
+    xrpc    res      0.69  219    1  1 {VDD pcascsource VSS}
+    xrb6    res      0.69  214.77 1  1 {pcasc2deg VSS VSS}
+    xrpc2   res      0.69  176    1  1 {VDD pcsource VSS}
+    xrd     res      0.69  316    1  1 {ocasc IBB VSS}
+    xr10a   res      1.41  42     1  1 {deg1 VSS VSS}
+    xr10b   res      1.41  42     1  1 {deg2 VSS VSS}
+    xr6     res      2.85  0.6    1  1 {VDD s6 VSS}
+    xr7     res      2.85  16.12  1  1 {xdeg VSS VSS}
+    xr8     res      2.85  0.6    1  1 {VDD s8 VSS}
+    xr9     res      2.85  16.12  1  1 {zdeg VSS VSS}
+    xrr     res      2.85  163.41 1  1 {rdeg VSS VSS}
+    xcc     mim      35    35     1  1 {load1 X}
 }
 
 # placement
@@ -89,13 +90,14 @@ set pitch 0.7
 
 set generator {
     nfet sky130_fd_pr__nfet_01v8
-    pfet sky130_fd_pr__pfet_01v8_lvt
+    pfet sky130_fd_pr__pfet_01v8
+    pfet_lvt sky130_fd_pr__pfet_01v8_lvt
     nvt  sky130_fd_pr__nfet_03v3_nvt
     mim  sky130_fd_pr__cap_mim_m3_1
 }
 # gate bar offset from the diffusion edge, and how far a generated cell reaches past its ring
-set gate_offset {nfet 0.275 nvt 0.275 pfet 0.32}
-set margin {nfet 0.265 pfet 0.265 nvt 0 res 0.265 mim 0}
+set gate_offset {nfet 0.275 nvt 0.275 pfet 0.32 pfet_lvt 0.32}
+set margin {nfet 0.265 pfet 0.265 pfet_lvt 0.265 nvt 0 res 0.265 mim 0}
 
 proc snapped {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -142,7 +144,7 @@ foreach {name type w l nf count nets} $devices {
             # magic's extracted length counts the bends, so the segments are shortened until
             # that length equals the schematic's. a segment off the 0.01 um grid comes out
             # longer than asked, so it is rounded there.
-            set longest [expr {$name in $bottom ? 18.0 : 28.0}]
+            set longest [expr {$name in $bottom ? 30.0 : 20.0}]
             set segments [expr {$l > $longest ? 2 * int(ceil($l / (2 * $longest))) : 1}]
             if {$segments > 1} {
                 set segment [expr {($l - $w - 0.72 + $segments * ($w - 0.48)) / $segments}]
@@ -157,12 +159,13 @@ foreach {name type w l nf count nets} $devices {
             set finger($instance) $w
         } elseif {$type eq "mim"} {
             set cell [dict get $generator mim]
-            set parameters [list w $w l $l]
+            # the generator stops at 30 um unless told otherwise; no rule limits a plate's size
+            set parameters [list w $w l $l wmax $w lmax $l]
         } else {
             set cell [dict get $generator $type]
             set fingers($instance) [expr {$nf >= $count ? $nf / $count : 1}]
             set finger($instance) [expr {$w / double($fingers($instance) * $count)}]
-            set ring [expr {$type eq "pfet" ? "viagt" : "viagb"}]
+            set ring [expr {[string match pfet* $type] ? "viagt" : "viagb"}]
             set parameters [list w [snapped $finger($instance)] l $l nf $fingers($instance) $ring 100]
             # the input pair shares one tap strip; a ring between devices would split the native implant
             if {$type eq "nvt"} {set parameters [lreplace $parameters end-1 end guard 0]}
@@ -243,7 +246,7 @@ foreach group $top {
     set well 0
     set start $x
     foreach item $members {
-        if {$kind($item) eq "pfet"} {set well 1}
+        if {[string match pfet* $kind($item)]} {set well 1}
         set x [expr {$x + $half_x($item)}]
         put $item $x [expr {$channel + $half_y($item)}]
         set row($item) top
@@ -297,7 +300,14 @@ foreach instance [array names kind] {
         if {$count == 1} {
             set ends [list [list $first_x [expr {$cy + $end}] {-0.8 0.8 0}] [list $first_x [expr {$cy - $end}] {0.8 -0.8 0}]]
         } else {
-            set ends [list [list $first_x [expr {$cy - $end}] {0}] [list $last_x [expr {$cy - $end}] {0}]]
+            # a bridge on metal1 may run over the snake's bends, up to a third of its width
+            set from_first {0 -0.8}
+            for {set offset 0.8} {$offset < ($count - 1) * $step / 3.0} {set offset [expr {$offset + 0.8}]} {
+                lappend from_first $offset
+            }
+            set from_last {}
+            foreach offset $from_first {lappend from_last [expr {-$offset}]}
+            set ends [list [list $first_x [expr {$cy - $end}] $from_first] [list $last_x [expr {$cy - $end}] $from_last]]
         }
         foreach terminal {p m} name [lrange $net($instance) 0 1] contact $ends {
             lassign $contact ex ey offsets
@@ -360,6 +370,10 @@ foreach instance [array names kind] {
     # the via sits off the bar, away from the stripes' ends
     set via_y [expr {$gate_y + $toward * 0.055}]
     lappend pins [list $instance g $gate [concat $stripes $before $after] $via_y [list gate $pads $gate_y]]
+
+    # the far side's gate contacts of a short gate are too small alone, so a bar joins them
+    set far_gate_y [expr {$cy - $toward * ($fw / 2.0 + [dict get $gate_offset $type])}]
+    rect metal1 [expr {[lindex $pads 0] - 0.2}] [expr {$far_gate_y - 0.115}] [expr {[lindex $pads end] + 0.2}] [expr {$far_gate_y + 0.115}]
 }
 
 # riser positions
@@ -372,6 +386,7 @@ proc clash {x y1 y2 name} {
         set apart [expr {abs($other_x - $x)}]
         if {$apart < 0.001 && $other eq $name} continue
         if {$apart < 0.699 && $y1 < $other_y2 + 0.3 && $other_y1 < $y2 + 0.3} {
+            set ::blocker $riser
             return 1
         }
     }
@@ -416,7 +431,7 @@ foreach entry [lsort -integer -index 0 $ranked] {
         }
     }
     if {$chosen eq ""} {
-        error "no riser position for $instance $terminal ($name) among $choices"
+        error "no riser position for $instance $terminal ($name) among $choices, last blocked by $::blocker"
     }
     lappend risers [list $chosen $y1 $y2 $name]
     lappend placed [list $instance $terminal $name $chosen $y $end $how]
@@ -479,6 +494,7 @@ foreach pin $placed {
             if {$fingers($instance) > 1} {
                 centered metal1 $ex $y [expr {$w - 0.1}] 2.105
                 cut viali $ex $y [list [expr {$w - 0.16}] 1.985]
+                rect metal1 $ex [expr {$y - 0.17}] $x [expr {$y + 0.17}]
             }
             stack $x $y
         }
