@@ -64,25 +64,28 @@ set devices {
 # thick-oxide area. a top group starts at a bottom device's left edge, after the group
 # before it, or centered between two bottom devices.
 set bottom {
-    xmb5 xmb3 xmb6 xmb4 xmnc xcdn xcdo xmb1 xmb2 xmtail
+    xmb5 xmb3 xmb6 xmb4 xmb1 xmb2 xmtail
     3 xmdummy_0 0.6 xm1_0 0.6 xm2_0 0.6 xm2_1 0.6 xm1_1 0.6 xmdummy_1 3
     xm10a_0 xm10b_0 xm10b_1 xm10a_1 xr10a xr10b xm11a_0 xm11b_0 xm11b_1 xm11a_1
     xcc xm7 xm7c xmrc xr6 xr7 xrr xr9 xr8 xmr xm9c xm9
 }
 set top {
-    {left xmb5 {xrpc2 xrpc xrd xrb5 xrb3 xrb6}}
+    {left xmb5 {xrb5 xrd xrpc}}
+    {after 3 {xcdn xcdo xmnc}}
     {after 3 {xcdp xcdp2 xmpb xmpbc xmpc xmpc2 xmp4 xmp5}}
     {after 3 {xm3_0 xm4_0 xm4_1 xm3_1 xm5a_0 xm5b_0 xm5b_1 xm5a_1}}
     {center {xm7c xm9c} {xm6c xm6 xm8 xm8c}}
+    {after 3 {xrpc2 xrb3 xrb6}}
 }
 set gap 1.5
 
-# channel tracks from the bottom row up, nets of the bottom row lowest, so that risers
-# from the two rows pass each other. joined nets meet on metal2 and need none.
+# channel tracks from the bottom row up, mostly nets of the bottom row lowest, so that
+# risers from the two rows pass each other. joined nets meet on metal2 and need none. nets
+# in braces share a track, apart along it.
 set tracks {
-    VDD rdeg rbottom xdeg zdeg deg1 deg2 load2 load1 tail Y XS IBA branchdeg pcascdeg
-    pcasc2deg IBB ncasc ocasc mirror X Z s6 s8 fold1 fold2 first pcasc2 pcasc pbias
-    pcascsource pcsource pdiode VSS
+    VDD {deg1 rdeg} {deg2 rbottom} {load2 xdeg} {load1 zdeg} IBA branchdeg pcascdeg
+    pcasc2deg IBB ncasc ocasc mirror {XS X} Z {tail s6} {Y s8} fold1 fold2 first pcasc2
+    pcasc pbias pcascsource {pdiode pcsource} VSS
 }
 set joins {xtop {xm6c xm6} ztop {xm8 xm8c} xbottom {xm7 xm7c} zbottom {xm9c xm9}}
 set ports {Y left XS left IBA left IBB left X right Z right}
@@ -222,8 +225,11 @@ set bottom_right $x
 # channel height from the track count
 set channel [expr {1.4 + [llength $tracks] * $pitch + 0.6}]
 set index 0
-foreach name $tracks {
-    set track($name) [expr {1.4 + $index * $pitch}]
+foreach names $tracks {
+    foreach name $names {
+        set track($name) [expr {1.4 + $index * $pitch}]
+        set sharing($name) $names
+    }
     incr index
 }
 
@@ -243,6 +249,9 @@ foreach group $top {
             set x [expr {($center_x($first) + $center_x($second) - $width) / 2.0}]
         }
     }
+    if {[info exists group_end] && $x < $group_end + $gap} {
+        error "top group [lindex $members 0] overlaps the group before it"
+    }
     set well 0
     set start $x
     foreach item $members {
@@ -254,7 +263,8 @@ foreach group $top {
         set right_gap($item) $gap
         set x [expr {$x + $half_x($item) + $gap}]
     }
-    if {$well} {lappend wells [list [expr {$start - 0.3}] [expr {$x - $gap + 0.3}]]}
+    set group_end [expr {$x - $gap}]
+    if {$well} {lappend wells [list [expr {$start - 0.3}] [expr {$group_end + 0.3}]]}
 }
 
 # pins
@@ -533,7 +543,18 @@ foreach name [array names reach] {
     if {[dict exists $ports $name]} {
         if {[dict get $ports $name] eq "left"} {set low $left_edge} else {set high $right_edge}
     }
+    set track_span($name) [list $low $high]
     rect metal4 [expr {$low - 0.2}] [expr {$track($name) - 0.2}] [expr {$high + 0.2}] [expr {$track($name) + 0.2}]
+}
+foreach name [array names track_span] {
+    lassign $track_span($name) low high
+    foreach other $sharing($name) {
+        if {$other eq $name || ![info exists track_span($other)]} continue
+        lassign $track_span($other) other_low other_high
+        if {$low < $other_high + 0.8 && $other_low < $high + 0.8} {
+            error "$name and $other overlap on their shared track"
+        }
+    }
 }
 
 set well_high [expr {$rail_high - 0.5}]
