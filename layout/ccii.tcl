@@ -162,7 +162,7 @@ foreach {name type w l nf count nets} $devices {
             set finger($instance) $w
         } elseif {$type eq "mim"} {
             set cell [dict get $generator mim]
-            # the generator stops at 30 um unless told otherwise; no rule limits a plate's size
+            # the generator stops at 30 um unless told otherwise; neither deck limits a plate's size
             set parameters [list w $w l $l wmax $w lmax $l]
         } else {
             set cell [dict get $generator $type]
@@ -381,7 +381,8 @@ foreach instance [array names kind] {
     set via_y [expr {$gate_y + $toward * 0.055}]
     lappend pins [list $instance g $gate [concat $stripes $before $after] $via_y [list gate $pads $gate_y]]
 
-    # the far side's gate contacts of a short gate are too small alone, so a bar joins them
+    # the far side's gate contacts are joined too; alone, those of a 0.35 um gate are under
+    # metal1's least area
     set far_gate_y [expr {$cy - $toward * ($fw / 2.0 + [dict get $gate_offset $type])}]
     rect metal1 [expr {[lindex $pads 0] - 0.2}] [expr {$far_gate_y - 0.115}] [expr {[lindex $pads end] + 0.2}] [expr {$far_gate_y + 0.115}]
 }
