@@ -84,7 +84,7 @@ set gap 1.5
 # in braces share a track, apart along it.
 set tracks {
     VDD {deg1 rdeg} {deg2 rbottom} {load2 xdeg} {load1 zdeg} IBA branchdeg pcascdeg
-    pcasc2deg IBB ncasc ocasc mirror {XS X} Z {tail s6} {Y s8} fold1 fold2 first pcasc2
+    pcasc2deg IBB ncasc ocasc mirror {XS X} Z {tail s6} {Y s8} fold1 fold2 pcasc2 first
     pcasc pbias pcascsource {pdiode pcsource} VSS
 }
 set joins {xtop {xm6c xm6} ztop {xm8 xm8c} xbottom {xm7 xm7c} zbottom {xm9c xm9}}
