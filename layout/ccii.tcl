@@ -46,7 +46,7 @@ set devices {
     xrb3    res      0.69  221.15 1  1 {pcascdeg VSS VSS}
     xrpc    res      0.69  219    1  1 {VDD pcascsource VSS}
     xrb6    res      0.69  214.77 1  1 {pcasc2deg VSS VSS}
-    xrpc2   res      0.69  176    1  1 {VDD pcsource VSS}
+    xrpc2   res      0.69  280    1  1 {VDD pcsource VSS}
     xrd     res      0.69  316    1  1 {ocasc IBB VSS}
     xr10a   res      1.41  42     1  1 {deg1 VSS VSS}
     xr10b   res      1.41  42     1  1 {deg2 VSS VSS}
