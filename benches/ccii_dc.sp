@@ -16,7 +16,7 @@ rsource ysource y 1k
 vddsense vdd vddlocal 0
 xdut vddlocal 0 y x x z iba ibb ccii
 vxsense x xr 0
-xr xr vcm 0 sky130_fd_pr__res_high_po w=2.85 l=21.68
+xr xr vcm 0 sky130_fd_pr__res_high_po w=5.73 l=44.84
 vzsense z zhold 0
 
 * zhold sits at vcm (gain 0) or tracks the y source (gain 1)

@@ -24,7 +24,7 @@ ibb vdd ibb 10u
 rref ref 0 2.65k
 
 * the filter's poly resistor on its own, to show that the kit's model makes thermal noise
-xrpoly poly 0 0 sky130_fd_pr__res_high_po w=2.85 l=21.68
+xrpoly poly 0 0 sky130_fd_pr__res_high_po w=5.73 l=44.84
 ipoly 0 poly dc 1u ac 0
 
 .control

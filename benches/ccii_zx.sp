@@ -12,13 +12,13 @@ rcm vcmsource vcm 10
 rsource vcm y 1k
 xdut vdd 0 y x x z iba ibb ccii
 vibb ibb_bias ibb 0
-xr x vcm 0 sky130_fd_pr__res_high_po w=2.85 l=21.68
+xr x vcm 0 sky130_fd_pr__res_high_po w=5.73 l=44.84
 cw_x x 0 20f
 
 * the lone copy and z return to the source side of the 10 ohm, so that neither test
 * current moves vcm and y
 vzsense z vcmsource 0
-xrlone lone vcmsource 0 sky130_fd_pr__res_high_po w=2.85 l=21.68
+xrlone lone vcmsource 0 sky130_fd_pr__res_high_po w=5.73 l=44.84
 
 * test currents, dc forced at x set below
 iforce 0 x dc 0 ac 1

@@ -1,13 +1,15 @@
 .subckt athryx_lpf VDD VSS VCM IN OUT TRIM0 TRIM1 TRIM2
 
 * input integrator, c1 = sqrt 2 c2
-xintegrator1 VDD VSS VCM IN n1 iba1 ibb1 TRIM0 TRIM1 TRIM2 integrator rlength=21.68 cnom=42.4
+* r1 and r3 at 5.73 um, so that their mismatch leaves the passband gain room
+xintegrator1 VDD VSS VCM IN n1 iba1 ibb1 TRIM0 TRIM1 TRIM2 integrator rlength=44.84 rwidth=5.73 cnom=42.4
 
 * second integrator, r2 = r / sqrt 2
 xintegrator2 VDD VSS VCM n1 n2 iba2 ibb2 TRIM0 TRIM1 TRIM2 integrator rlength=14.95 cnom=30
 
 * loop closure into n1
-xinvamp VDD VSS VCM OUT n1 iba3 ibb3 invamp rlength=21.68
+* 0.7% longer than r1, the conveyors' gain loss at tt
+xinvamp VDD VSS VCM OUT n1 iba3 ibb3 invamp rlength=45.18 rwidth=5.73
 
 * damping at n2, q = rq / r
 xrq n2 VCM VSS sky130_fd_pr__res_high_po w=2.85 l=14.56
