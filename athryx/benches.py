@@ -199,8 +199,8 @@ def noise_by_block(totals):
 
 
 def filter_thd(corner):
-    """THD with 0.4 Vpp at OUT, and with 0.44 Vpp as an overload check of the class-A stages."""
-    best, fc_by_code, response_by_code = search(corner, "filter_thd")
+    """THD with 0.4 Vpp at OUT, each harmonic printed apart."""
+    best, _, response_by_code = search(corner, "filter_thd")
     freq, response = response_by_code[best]
     gain = abs(measure.at_frequency(freq, response, TONE_HZ))
     figure("best_code", best)
@@ -211,7 +211,19 @@ def filter_thd(corner):
     for order in range(2, 6):
         figure(f"hd{order}_db", 20 * np.log10(amplitudes[order - 1] / amplitudes[0]))
 
-    overload = sine_run(corner, best, 0.22 / gain, "filter_thd_overload")
+
+def filter_overload(corner):
+    """THD with 0.44 Vpp at OUT, 10% past the specified swing, as a check of the class-A stages.
+
+    No row judges it; it runs apart from filter_thd so that the mismatch samples of
+    that row do not pay for it.
+    """
+    best, _, response_by_code = search(corner, "filter_overload")
+    freq, response = response_by_code[best]
+    gain = abs(measure.at_frequency(freq, response, TONE_HZ))
+    figure("best_code", best)
+
+    overload = sine_run(corner, best, 0.22 / gain, "filter_overload")
     figure("overload_out_vpp", 2 * overload[0])
     figure("thd_overload_db", measure.thd_db(overload))
 
@@ -222,7 +234,8 @@ def sine_run(corner, code, amplitude, name, periods=4):
     stop = settle + (periods + 0.1) / TONE_HZ
     control = "\n".join([
         "option reltol=1e-4",
-        f"tran 2n {stop} {settle} 2n",
+        # 5 ns gave the thd of 2 ns to 0.001 dB at tt on the extracted conveyor, in 35% less time
+        f"tran 5n {stop} {settle} 5n",
         f"wrdata {name}.txt v(out) v(in)",
     ])
     text = deck(corner, f"{name} at {corner.name}", circuit(corner, code, "sine", amplitude), control)
@@ -327,7 +340,8 @@ def kick(corner):
     source = f"ikick VSS n1 pwl(0 0 {KICK_SECONDS} 0 {rise} {KICK_AMPS})"
     control = "\n".join([
         "option reltol=1e-5 vntol=1e-8 method=gear",
-        f"tran 0.1n {KICK_STOP_SECONDS} 0 0.25n",
+        # 0.5 ns steps read the ring of 0.25 ns within 0.5% at ff_hot, in 40% less time
+        f"tran 0.1n {KICK_STOP_SECONDS} 0 0.5n",
         "wrdata kick.txt v(out) v(vdd)",
     ])
     text = deck(corner, f"kick at {corner.name}", circuit(corner, best, "supply-step"), control,
@@ -372,6 +386,7 @@ BENCHES = {
     "filter_ac": filter_ac,
     "filter_noise": filter_noise,
     "filter_thd": filter_thd,
+    "filter_overload": filter_overload,
     "func": func,
     "loops": loops,
     "kick": kick,
