@@ -1,4 +1,4 @@
-.subckt trimcap TOP VDD VSS VCM T0 T1 T2 cnom=42.4
+.subckt trimcap TOP VDD VSS T0 T1 T2 cnom=42.4
 * C = cnom (0.769 + 0.0785 code) with code = T0 + 2 T1 + 4 T2
 
 * fixed part, four plates of equal size
@@ -22,12 +22,13 @@ xs0 b0 on0 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=1
 xs1 b1 on1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48
 xs2 b2 on2 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=52.64 ps=65.8
 
-* off units held at vcm
-* the hold device is near 0.3 Mohm, so an off unit costs the node under 1% of its admittance
-* at 2 MHz; a 20 um length left ss_cold with no operating point
-xh0 b0 off0 VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xh1 b1 off1 VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xh2 b2 off2 VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* off units: the bottom plate is tied to the top plate, so an off unit carries no signal
+* current. holding it at vcm through a 0.3 Mohm device put 9% of the node's admittance at
+* 200 khz through that device's triode curve, -46.8 dB of thd at code 0.
+* short and small: it carries only the off switch's junction current
+xh0 b0 off0 TOP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh1 b1 off1 TOP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh2 b2 off2 TOP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * local inverters, pin to off, off to on
 * minimum-size pairs, the pins are static
