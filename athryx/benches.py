@@ -198,14 +198,18 @@ def noise_by_block(totals):
                   key=lambda item: -item[1])
 
 
-def filter_thd(corner):
-    """THD with 0.4 Vpp at OUT, each harmonic printed apart."""
-    best, _, response_by_code = search(corner, "filter_thd")
+def tone_at_out(corner, name, out_peak):
+    """Harmonic amplitudes at OUT with a 200 kHz tone of out_peak there, at the best trim code."""
+    best, _, response_by_code = search(corner, name)
     freq, response = response_by_code[best]
     gain = abs(measure.at_frequency(freq, response, TONE_HZ))
     figure("best_code", best)
+    return sine_run(corner, best, out_peak / gain, name)
 
-    amplitudes = sine_run(corner, best, 0.2 / gain, "filter_thd")
+
+def filter_thd(corner):
+    """THD with 0.4 Vpp at OUT, each harmonic printed apart."""
+    amplitudes = tone_at_out(corner, "filter_thd", 0.2)
     figure("out_vpp", 2 * amplitudes[0])
     figure("thd_db", measure.thd_db(amplitudes))
     for order in range(2, 6):
@@ -218,12 +222,7 @@ def filter_overload(corner):
     No row judges it; it runs apart from filter_thd so that the mismatch samples of
     that row do not pay for it.
     """
-    best, _, response_by_code = search(corner, "filter_overload")
-    freq, response = response_by_code[best]
-    gain = abs(measure.at_frequency(freq, response, TONE_HZ))
-    figure("best_code", best)
-
-    overload = sine_run(corner, best, 0.22 / gain, "filter_overload")
+    overload = tone_at_out(corner, "filter_overload", 0.22)
     figure("overload_out_vpp", 2 * overload[0])
     figure("thd_overload_db", measure.thd_db(overload))
 

@@ -4,9 +4,15 @@ python3 -m athryx.results RUN_LABEL [CONFIG ...]
 
 Reads build/signoff/NAME/spec/values.csv and the rows of each configuration (its own and
 the included limits), and replaces the text between the README's results markers.
+
+signoff labels every value of a configuration of kind models "schematic", even where a
+[[cell]] there is extracted from its layout. The source column therefore reads the netlist
+that the worst entry's run simulated (its folder's cells.spice) and names each cell that
+was extracted from a layout; a run with none reads "schematic".
 """
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -63,6 +69,40 @@ def read_values(path):
     return values
 
 
+def extracted_cells(netlist_text):
+    """Subcircuits of a netlist that come from a layout extraction, in their order.
+
+    The extraction names every device X<number> and every wiring capacitor C<number> or
+    Cw<number>; a hand-written cell names its devices after their role.
+    """
+    cells = []
+    for match in re.finditer(r"^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", netlist_text, re.M | re.S | re.I):
+        name, body = match.group(1), match.group(2)
+        lines = [line.split()[0] for line in body.splitlines() if line.strip() and line[0] not in "*+"]
+        if not lines:
+            continue
+        numbered = sum(bool(re.fullmatch(r"X\d+|Cw?\d+", word)) for word in lines)
+        if numbered == len(lines):
+            cells.append(name)
+        elif numbered:
+            raise ResultsError(f"subcircuit {name} mixes extracted and hand-written devices")
+    return cells
+
+
+def run_source(run_folder):
+    """What a run simulated, from its folder's netlist: the extracted cells, or schematic."""
+    path = Path(run_folder) / "cells.spice"
+    if not path.exists():
+        raise ResultsError(f"{path} is missing: the run's netlist cannot be read")
+    cells = extracted_cells(path.read_text())
+    return f"{', '.join(cells)} extracted, rest schematic" if cells else "schematic"
+
+
+def folder_of(where):
+    """A values.csv place ("tt", "tt sample 15") as its run folder's name."""
+    return where.replace(" ", "_")
+
+
 def worst(row, entries):
     """The entry furthest outside (or nearest to) the row's bounds."""
     def margin(entry):
@@ -76,7 +116,8 @@ def worst(row, entries):
 def table(config, label):
     rows, corners = rows_of(config)
     name = Path(config).stem
-    values = read_values(Path("build/signoff") / name / "spec" / "values.csv")
+    spec = Path("build/signoff") / name / "spec"
+    values = read_values(spec / "values.csv")
     lines = [
         f"Run {label}: `signoff run {config}`.",
         "",
@@ -91,10 +132,17 @@ def table(config, label):
             lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join("" for _ in corners)
                          + " | not run | no | |")
             continue
-        by_corner = {where: value for where, value, _ in entries if where in corners}
+        by_corner = {}
+        for entry in entries:
+            if entry[0] in corners:
+                by_corner.setdefault(entry[0], []).append(entry)
+        by_corner = {corner: worst(row, found)[1] for corner, found in by_corner.items()}
         cells = [f"{by_corner[corner]:.4g}" if corner in by_corner else "" for corner in corners]
         where, value, netlist = worst(row, entries)
         met = "yes" if holds(row, value) else "no"
+        if netlist == "schematic":
+            bench = row["figure"].split(".")[0]
+            netlist = run_source(spec / bench / folder_of(where))
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
                      + f" | {value:.4g} ({where}) | {met} | {netlist} |")
     return "\n".join(lines)

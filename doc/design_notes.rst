@@ -1,11 +1,13 @@
 Design notes
 ============
 
-Failures met while the first cut was built, each with its cause and the fix taken. All
-figures are schematic simulations. Those of a failure on the way come from single runs of
-the named bench at the named corner (`signoff sim ... --samples 0` or the same bench
-driver in a scratch folder) during design, which are not kept; the final figures name run
-F2, whose table is in the README.
+Failures met while the filter was built, each with its cause and the fix taken. Figures
+of a failure on the way come from single runs of the named bench at the named corner
+(`signoff sim ... --samples 0` or the same bench driver in a scratch folder) during design,
+which are not kept. The sections up to Crossings are the first cut, on schematics, whose
+final figures name run F2; the later sections are the drawn conveyor's, whose final
+figures name run G1, with the conveyor extracted from its layout. The README holds run
+G1's table.
 
 Conveyor
 --------
@@ -52,6 +54,8 @@ Conveyor
   of the swing (ccii_dc), Iz/Ix reaches 1.12 and Yzy 21 uS at ss_hot, and the passband
   gain moved from -0.06 to -0.16 dB at ff_hot (run F2). Every row of the five corners is
   still met, and this stands open in the pending list.
+  The conveyor was re-sized for it afterwards (section "Conveyor re-sized for its swing
+  and its layout").
 
 Output buffer
 -------------
@@ -88,6 +92,17 @@ Output buffer
   tt, 0.95 to 1.87 over the corners (was 1.25, 0.89 to 1.68).
 - M8 had 0.02 V at o1 at ff_hot. The sinks are 24 um at L = 3 um, which also lowers their
   flicker noise.
+- At ff, 105 C and 1.62 V the 3.3 V native input pair kept only 0.05 V of gate drive and
+  left saturation at the positive peak (buffer_ac: VDS - VDSAT -21 mV, THD -43.7 dB), and
+  a smaller drop on R3/R4 moved the squeeze onto the folding sources. The pair is a 5 V
+  native device (nfet_05v0_nvt at its shortest L, 0.9 um), which sits about 0.12 V higher
+  at every corner; the folding sources are 48 um at L = 0.6 um for the threshold that
+  M5's room takes at ff_hot, over 2 kohm. buffer_ac prints the least VDS - VDSAT at both
+  ends of the swing.
+- The 5 V pair's larger gm held the loop gain above 1 out to 170 MHz with the 1.6 kohm zero
+  resistor. Cc is two MIM plates of 25 um (the generator's limit is 30 um, FC7) and the
+  zero resistor 1.3 kohm, for about 70 degrees in the filter at ff_hot on the schematic
+  (loops, single run); the extracted conveyor's figures are run G1's.
 
 Bias
 ----
@@ -123,6 +138,23 @@ Trim bank and whole-filter benches
 - ngspice names a MOSFET's noise totals with dots (onoise_total.m...) and a resistor's with
   underscores (onoise_total_r...). The first contributor list showed resistors only and
   missed four fifths of the noise; both forms are read now.
+- FC3: with the filter's loop broken at CCII2's Y by 500 kohm and 40 pF for ac, the
+  break still passed part of the loop's signal at 100 kHz. It is 1 Mohm and 1 nF, the
+  sweep starts at 1 MHz, and the bench refuses a break that moves CCII2's Y by more than
+  1 uV at dc or lets more than 5% through (loops prints break_offset_uv and
+  outer_loop_share_pct; 1.08% at ff_hot).
+- The kick's overshoot read a step in a flat record from floating-point rounding of the
+  levels; a step must now stand 10 times above the baseline's own ripple and above 1e-6
+  of the level. The largest deviation after the supply step missed a peak between the
+  uniform grid's points; the record's own points are searched as well.
+- With 0.25 ns steps the kick took about 3 minutes a corner on the extracted conveyor.
+  0.5 ns steps read its ring within 0.5% at ff_hot and filter_thd at 5 ns read the THD of
+  2 ns to 0.001 dB at tt, each in about 40% less time (single runs, not kept).
+- FC6: loops at ff_hot with the ADC load's capacitor drawn 34.64 um square (2.4 pF)
+  instead of 31.62 um, on the extracted conveyor at commit 708ec5e (before the bank
+  change below, which does not touch the buffer's loop): pm_buffer 60.4 degrees with the
+  unity gain at 120 MHz, against 61.1 degrees with 2 pF in the run before it. The other
+  followers read 66.2, 76.4 and 68.6 degrees.
 
 Filter
 ------
@@ -148,8 +180,146 @@ The shortest bench of each block was run once at the supply and temperature cros
 -40 C and 1.98 V, ff at 105 C and 1.62 V, with the corner's passives). ccii_zx gave 25.8 and
 56.5 ohm, start-up 1.7 and 1.05 us, and filter_ac 1.907 and 2.049 MHz with -0.10 and
 -0.26 dB. buffer_ac at ff, 105 C and 1.62 V gave -43.7 dB THD, and filter_thd there -49.1 dB
-against the specification's -50. At the positive peak the buffer's native input pair leaves
-saturation (-21 mV) with its folding sources at 24 mV of margin. A smaller drop on R3/R4
-(1.6 instead of 2.2 kohm) moved the squeeze onto the folding sources and read -42.5 dB, so
-it was not kept. These cases are rows of the crossings configuration, and the THD row stands
-open in the pending list.
+against the specification's -50 (run F2), mended by the buffer's 5 V native pair (section
+Output buffer). These cases are rows of the crossings configuration; in run G1 THD reads
+-57.2 dB there and -62.9 dB at ss, -40 C and 1.98 V, after the trim bank's change (section
+"Trim bank and THD").
+
+Conveyor re-sized for its swing and its layout
+----------------------------------------------
+
+These failures came while the corner items of the first-cut review were closed and the
+cell was drawn. Figures of single runs come from `signoff sim` on a scratch copy of
+cells/ccii.spice with estimated wire capacitance (100 fF on X, 40 fF on Z, 50 fF on the
+first node, 60 fF on load1 and 25 fF on each stack's top), which is not kept; the final
+figures name run G1, on the extracted cell.
+
+- FC1: six bias resistors were 0.5 um wide and xr10a/b 1 um, widths that Magic's
+  res_high_po generator does not draw. Every resistor is at 0.69, 1.41, 2.85 or 5.73 um,
+  each length recomputed for the same resistance, and the scaled copies of xrr keep its
+  width where they track it.
+- With the wire estimates, 0.8 pF of Cc left 23 degrees in the follower loop at ff_hot.
+  Cc is 2.5 pF (35 um square, drawn past the generator's 30 um limit by its own wmax and
+  lmax), and the loop keeps 56.8 degrees or more at every corner with the estimates.
+- The lvt folding sources and their lvt pbias diode left xm3 with too little VDS once the
+  fold carried 40 uA. xm3/xm4 are regular-vth, 280 um wide, and so are the pbias diode
+  xmpb and the copies xmp4/xmp5 of pbias, each resized for its current, because a regular
+  device's gate voltage is not the lvt one's.
+- xm5a had no room at ff_hot with the wider fold. xm3's wider channel lowers its VDSAT to
+  about 0.1 V, and xrpc went to 104 kohm so that xm3 and xm5a share the fold's room there.
+- xm10a left saturation at ff_cold under a 1.1 V load-cascode gate. The diode xmnc is
+  14 um long instead of 11, which lowers that gate.
+- With the larger currents M6 and M8 became the noise's largest contributors again, by
+  their flicker. They are 68 um by 0.85 um over 0.6 kohm, for 78.2 uVrms at ss_hot with
+  the wire estimates.
+- Headroom against distortion at ss_hot (FC4). VDD - (VCM + 0.2 V) is 0.61 V at ss_hot at
+  the positive peak, and it must hold R6's drop, M6's VSD at the peak current, M8c's VSD
+  and the gate difference between them. xrpc2 sets how that room is shared: the longer
+  it is, the more M6 gets and the less M8c keeps. The ccii_dc headroom row (50 mV) and
+  the THD row (-50 dB) cannot both be met at ss_hot with this output stage:
+
+  1. xrpc2 176 um (84 kohm): least VDS - VDSAT 52 mV at every corner, but filter_thd
+     -49.8 dB at tt, -49.1 at ss_cold and -47.4 at ss_hot, HD2 from M6 and M8 near
+     triode at the peak.
+  2. M6/M8 at 136 um, xrpc2 250 and 280 um: THD -51.4 and -52.8 dB at ss_hot, M8c at
+     -26 and -53 mV, noise 80.0 uVrms at ss_hot.
+  3. R6/R8 halved (5.73 by 0.35 um), xrpc2 190 and 210 um: THD -48.1 and -48.9 dB, M8c
+     at 37 and 15 mV.
+  4. pcasc2 biased from IBB alone (xmb4 off, xmb6 4 um, xrb6 133 kohm), so that its drop
+     follows V/R: xmb6 left saturation at ss and the filter did not start at ss_hot.
+
+  A sweep of xrpc2 over 230, 330 and 380 um gave THD -49.6, -54.6 and -56.7 dB at ss_hot
+  against M8c's -6, -97 and -143 mV. Widening M6 or degenerating it less lowers its VSD
+  but raises the noise current, which grows with the current over the voltage that the
+  device is given; noise at ss_hot is already within 2 uVrms of its limit. xrpc2 is
+  280 um (133 kohm): THD is met at every corner and M8c leaves saturation by 53 mV at the
+  positive peak at ss_hot and by 20 mV at ff_hot, with Z mirroring Y (ccii_dc). Iz/Ix
+  stays within the 2% row there (0.92% at ss_hot, run G1).
+
+  These THD figures include the trim bank's own HD2, found later (section "Trim bank and
+  THD"). With the bank mended, xrpc2 at 176 um was tried again (attempt 5, schematic):
+  THD -53.0 to -53.7 dB at the five corners and the headroom row met, but 8 of 30
+  mismatch samples above -50 dB at tt, the worst -42.2 dB, against 3 of 30 and -46.6 dB
+  at 280 um. The room that M6 and M8 get is what holds THD over mismatch, so xrpc2 stays
+  at 280 um and the headroom row stands open in the pending list with its figure.
+
+Conveyor layout
+---------------
+
+Failures met while layout/ccii.tcl was written, each judged by signoff/ccii.toml (DRC in
+both decks, LVS, capacitance-only extraction).
+
+- Copies drawn by the generator at one spot landed on one another. Each is drawn at its
+  own spot first and then moved into place.
+- LVS read the snake resistors longer than the schematic: Magic's extracted length counts
+  the bends, and a segment off the 0.01 um grid comes out longer than asked. The segments
+  are shortened by the bends' share and rounded to the grid.
+- A snake's end contacts come from the generator without metal, so they were open. Each
+  gets its own metal1 and a bridge to a free riser spot.
+- A guard ring between the native input devices split their implant. The pair and its
+  dummies share one tap strip inside one thick-oxide area, 0.6 um apart.
+- The MIM plate's via sat under 1.34 um from the next plate (capm.11); it is placed off
+  the plate now.
+- The generator stops MIM plates at 30 um, so xcc (35 um) is drawn with its own wmax and
+  lmax; neither deck limits a plate's size, and LVS holds its value.
+- The far gate contacts of a 0.35 um gate, each alone, were under metal1's least area
+  (met1.6). They are joined by a metal1 bar.
+- The first node's track first ran beside fold2, and the extraction coupled them. It now
+  runs between the two cascode bias lines, which are quiet.
+- The planted cascode-gate patch lost its context when the device table changed and was
+  regenerated from the new table. The pending rows for LVS and for that fault stayed after
+  both passed and were removed.
+
+Trim bank and THD
+-----------------
+
+- The crossing of ss at -40 C and 1.98 V gave -46.8 dB of THD on the extracted conveyor
+  (crossings configuration, run before G1), all of it HD2. The buffer was not the cause:
+  an ideal follower in its place gave the same figure. Each conveyor's Z current
+  (0 V sources at X and Z in a copy of the deck) copied its X current to -63 dB or
+  better, and the followers' X-to-Y error was clean; the HD2 arose at N2 itself. At code
+  0 every switched unit of the bank is off, and an off unit's bottom plate was held at
+  VCM by a 0.42 by 12 um device of about 0.3 Mohm. At 200 kHz that path carried about 9%
+  of the node's admittance through the device's triode curve. With an ideal 300 kohm in
+  its place THD read -63.0 dB, and with an NMOS and a res_high_po in series -50.3 dB.
+  An off unit's bottom plate is now tied to its top plate, so it carries no signal
+  current: -62.9 dB there, and -61.1 dB instead of -54.5 at tt on the schematic.
+
+THD over mismatch
+-----------------
+
+- The project row thd_mismatch (filter_thd at tt over 30 mismatch samples, each at most
+  -50 dB) fails: 4 of 30 samples are above -50 dB on the extracted conveyor, the worst
+  -46.6 dB, against -61.1 dB for the nominal netlist (run G1; 13 of 30 and -44.9 dB
+  before the trim bank's change). HD2 makes nearly all of it, and it spreads both ways
+  from the nominal figure (-75.1 to -46.6 dB), so a random part adds to the nominal one.
+- In the worst sample (schematic, sample 18) the copy error of CCII3, whose Z drives N1
+  with 0.2 V of swing while its X sits at VCM, reaches -47.8 dB of its X current, CCII2's
+  -54.1 dB and CCII1's -64.7 dB (0 V sources at X and Z). The room that the stack's top
+  leaves M6 and M8 (VSD at Y = VCM, a scratch op deck with one conveyor, R1 and the bias
+  cell over the same 30 seeds) spreads by 30 mV (sigma) around 0.52 V at tt: pcasc2 is set
+  by a 0.5 by 0.35 um diode (xmpc2), a 0.5 by 1 um copy of IBA (xmb4), and IBA itself,
+  the beta multiplier's output, which spreads by about 7% (8.3 to 10.6 uA). The same
+  spread moves M8c's room at the top of Z's swing, where ccii_dc's least VDS - VDSAT
+  ranges from -14 to 101 mV over 30 samples at tt.
+- Attempts, each filter_thd at tt over the same 30 seeds on the schematic. Before the
+  bank fix the design gave 6 of 30 above -50 dB, the worst -45.0 dB:
+
+  1. xmpc2 4.8 by 0.7 um and xmb4 1 by 2.6 um at the same nominal pcasc2: M6's room
+     spreads by 23 mV; 5 of 30 above, the worst -45.6 dB.
+  2. As 1, with xmb4 removed and xrpc2 470 um, so that pcasc2 follows the V/R current
+     alone: M6's room spreads by 18 mV; 2 of 30 above, the worst -45.8 dB. It moves the
+     split of the room between corners (M6 48 mV less at ss_hot, 87 mV less at ff_hot,
+     55 mV more at ss_cold).
+  3. R6 and R8 doubled (1.2 um), which halves the share of M6/M8 threshold mismatch in
+     the copy: 6 of 30 above, the worst -45.3 dB.
+  4. xrpc2 380 um, 116 mV more room for M6 at tt: nominal -59.8 dB, 4 of 30 above, the
+     worst -46.7 dB, with M8c further from saturation at every corner.
+
+  After the bank fix the design gives 3 of 30 above, the worst -46.6 dB, and attempt 2
+  on top of it 2 of 30, the worst -47.7 dB, for the corner shift above. The buffer over
+  the same seeds (buffer_ac) gives -77.4 to -80.5 dB. None of the four was kept: none
+  meets the row, and 2 and 4 cost other rows. What is left needs a bias for the stack's
+  top that follows the stack without the beta multiplier's current, or more room for
+  M8c at the top of Z's swing than the 0.61 V of ss_hot leaves (see the headroom item
+  above). The row stands open in the pending list with its figure.

@@ -39,3 +39,49 @@ def test_values_missing_or_garbled_fail(tmp_path):
         results.read_values(garbled)
     good = write(tmp_path / "good.csv", "row,where,value,unit,netlist\ncutoff,tt,2.01,MHz,schematic\n")
     assert results.read_values(good) == {"cutoff": [("tt", 2.01, "schematic")]}
+
+
+EXTRACTED = """* mixed netlist
+.subckt ccii VDD VSS Y X XS Z IBA IBB
+X0 zbottom IBB zdeg VSS sky130_fd_pr__nfet_01v8 w=16.75 l=2
+C0 X VSS 12.5f
+Cw3 Z VSS 2f
+.ends
+.subckt buffer VDD VSS INP OUT FB IB
+xm0 tail ib0 VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=1
+* a comment
+.ends buffer
+"""
+
+
+def test_extracted_cells_are_told_from_written_ones():
+    assert results.extracted_cells(EXTRACTED) == ["ccii"]
+    written = EXTRACTED.replace("X0 ", "xm7 ").replace("C0 ", "cw_x ").replace("Cw3 ", "cw_z ")
+    assert results.extracted_cells(written) == []
+
+
+def test_a_cell_that_mixes_both_is_refused():
+    with pytest.raises(results.ResultsError):
+        results.extracted_cells(EXTRACTED.replace("C0 ", "cw_x "))
+
+
+def test_run_source_reads_the_run_folder(tmp_path):
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+    assert results.run_source(tmp_path) == "ccii extracted, rest schematic"
+    with pytest.raises(results.ResultsError):
+        results.run_source(tmp_path / "missing")
+    assert results.folder_of("tt sample 15") == "tt_sample_15"
+
+
+def test_a_corner_with_two_values_shows_its_worst(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "c.toml").write_text(
+        'include = []\n[[corner]]\nname = "tt"\n[[spec]]\nname = "room"\n'
+        'figure = "dc.room_mv"\nmin = 50\nunit = "mV"\n')
+    spec = tmp_path / "build" / "signoff" / "c" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nroom,tt,53.2,mV,layout\n"
+                                     "room,tt,91.1,mV,layout\n")
+    line = results.table("signoff/c.toml", "T").splitlines()[-1]
+    assert line == "| room | at least 50 mV | 53.2 | 53.2 (tt) | yes | layout |"
