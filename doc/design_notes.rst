@@ -195,23 +195,24 @@ first node, 60 fF on load1 and 25 fF on each stack's top), which is not kept; th
 figures name run G1, on the extracted cell.
 
 - FC1: six bias resistors were 0.5 um wide and xr10a/b 1 um, widths that Magic's
-  res_high_po generator does not draw. Every resistor is at 0.69, 1.41, 2.85 or 5.73 um,
+  res_high_po generator does not draw. Every resistor is at 0.69, 1.41 or 2.85 um,
   each length recomputed for the same resistance, and the scaled copies of xrr keep its
   width where they track it.
 - With the wire estimates, 0.8 pF of Cc left 23 degrees in the follower loop at ff_hot.
   Cc is 2.5 pF (35 um square, drawn past the generator's 30 um limit by its own wmax and
-  lmax), and the loop keeps 56.8 degrees or more at every corner with the estimates.
+  lmax), and every loop in the filter kept 56.8 degrees or more at every corner with the
+  estimates, the buffer's at ff_hot the least.
 - The lvt folding sources and their lvt pbias diode left xm3 with too little VDS once the
   fold carried 40 uA. xm3/xm4 are regular-vth, 280 um wide, and so are the pbias diode
   xmpb and the copies xmp4/xmp5 of pbias, each resized for its current, because a regular
   device's gate voltage is not the lvt one's.
 - xm5a had no room at ff_hot with the wider fold. xm3's wider channel lowers its VDSAT to
   about 0.1 V, and xrpc went to 104 kohm so that xm3 and xm5a share the fold's room there.
-- xm10a left saturation at ff_cold under a 1.1 V load-cascode gate. The diode xmnc is
-  14 um long instead of 11, which lowers that gate.
+- xm10a left saturation at ff_cold under the load cascodes' gate of about 1.1 V. The diode
+  xmnc is 14 um long instead of 11, which raises that gate and with it xm10a's drain.
 - With the larger currents M6 and M8 became the noise's largest contributors again, by
-  their flicker. They are 68 um by 0.85 um over 0.6 kohm, for 78.2 uVrms at ss_hot with
-  the wire estimates.
+  their flicker. They are 68 um by 0.85 um over about 0.24 kohm (xr6/xr8 2.85 by 0.6 um),
+  for 78.2 uVrms at ss_hot with the wire estimates.
 - Headroom against distortion at ss_hot (FC4). VDD - (VCM + 0.2 V) is 0.61 V at ss_hot at
   the positive peak, and it must hold R6's drop, M6's VSD at the peak current, M8c's VSD
   and the gate difference between them. xrpc2 sets how that room is shared: the longer
@@ -231,7 +232,7 @@ figures name run G1, on the extracted cell.
   A sweep of xrpc2 over 230, 330 and 380 um gave THD -49.6, -54.6 and -56.7 dB at ss_hot
   against M8c's -6, -97 and -143 mV. Widening M6 or degenerating it less lowers its VSD
   but raises the noise current, which grows with the current over the voltage that the
-  device is given; noise at ss_hot is already within 2 uVrms of its limit. xrpc2 is
+  device is given; noise at ss_hot is within 0.3 uVrms of its limit (79.8, run G1). xrpc2 is
   280 um (133 kohm): THD is met at every corner and M8c leaves saturation by 53 mV at the
   positive peak at ss_hot and by 20 mV at ff_hot, with Z mirroring Y (ccii_dc). Iz/Ix
   stays within the 2% row there (0.92% at ss_hot, run G1).
@@ -258,8 +259,8 @@ both decks, LVS, capacitance-only extraction).
   gets its own metal1 and a bridge to a free riser spot.
 - A guard ring between the native input devices split their implant. The pair and its
   dummies share one tap strip inside one thick-oxide area, 0.6 um apart.
-- The MIM plate's via sat under 1.34 um from the next plate (capm.11); it is placed off
-  the plate now.
+- The via on the MIM's top-plate riser sat too close to the capacitor (capm.11); it
+  stays 1.34 um away now.
 - The generator stops MIM plates at 30 um, so xcc (35 um) is drawn with its own wmax and
   lmax; neither deck limits a plate's size, and LVS holds its value.
 - The far gate contacts of a 0.35 um gate, each alone, were under metal1's least area
@@ -323,3 +324,23 @@ THD over mismatch
   top that follows the stack without the beta multiplier's current, or more room for
   M8c at the top of Z's swing than the 0.61 V of ss_hot leaves (see the headroom item
   above). The row stands open in the pending list with its figure.
+
+Passband gain over mismatch
+---------------------------
+
+- LM5: with the extracted conveyor the nominal gain at 100 kHz read -0.064 dB at tt. R3 is
+  0.7% longer than R1 (45.18 against 44.84 um, both 5.73 um wide), which centres it:
+  +0.027 dB at tt in run G1, -0.0025 dB before the trim bank's change. R1 and R3 are
+  5.73 um wide, twice the width of the filter's other resistors. The spread over 30 samples stayed
+  near 0.09 dB (sigma, single runs before and after): the conveyors' current gain
+  dominates it, since Iz/Ix at its mid point spreads by 1.3% (sigma) in each conveyor
+  (ccii_dc, 30 samples), and the passband gain follows the ratio of CCII1's to CCII3's.
+- One run of filter_ac at tt with 300 mismatch samples on the extracted conveyor
+  (`signoff sim signoff/athryx.toml filter_ac --corner tt --samples 300`, circuits of
+  commit af13475, 17 min on 8 cores): the gain at 100 kHz spreads from -0.339 to +0.379 dB (sigma 0.115
+  dB), and 6 of 300 samples fall outside +/-0.3 dB; the cutoff at the best code stays
+  within 1.927 to 2.074 MHz and the shape within 0.112 dB of a Butterworth. The locked row
+  over its 30 samples is met (0.226 dB at worst, run G1), but about 2% of parts would miss
+  it. Closing that needs M6 and M8 matched better, against first-node capacitance and
+  noise; it stands in the pending list.
+
