@@ -132,12 +132,11 @@ def table(config, label):
             lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join("" for _ in corners)
                          + " | not run | no | |")
             continue
-        by_corner = {}
+        at_corner = {}
         for entry in entries:
-            if entry[0] in corners:
-                by_corner.setdefault(entry[0], []).append(entry)
-        by_corner = {corner: worst(row, found)[1] for corner, found in by_corner.items()}
-        cells = [f"{by_corner[corner]:.4g}" if corner in by_corner else "" for corner in corners]
+            at_corner.setdefault(entry[0], []).append(entry)
+        cells = [f"{worst(row, at_corner[corner])[1]:.4g}" if corner in at_corner else ""
+                 for corner in corners]
         where, value, netlist = worst(row, entries)
         met = "yes" if holds(row, value) else "no"
         if netlist == "schematic":
