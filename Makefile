@@ -6,8 +6,9 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MODEL_BUILD ?= build/models
 
-.PHONY: all deps filter test pytest signoff sim layout layout-png
+.PHONY: all deps filter test pytest signoff sim layout layout-png model
 
 all: filter
 
@@ -51,3 +52,12 @@ layout:
 # doc/ccii_layout.png, generated from the built layout
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout/ccii.gds doc/ccii_layout.png
+
+# behavioural conveyor and buffer, compiled for ngspice's osdi loader. openvaf tunes
+# for the build machine's cpu unless told otherwise, so generic is asked for.
+model: $(MODEL_BUILD)/ccii.osdi $(MODEL_BUILD)/buffer.osdi
+
+$(MODEL_BUILD)/%.osdi: models/%.va
+	@command -v openvaf >/dev/null || { echo "openvaf is not on PATH"; exit 1; }
+	@mkdir -p $(@D)
+	openvaf --target_cpu generic $< -o $@

@@ -1,0 +1,59 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module ccii_model(vdd, vss, y, x, z);
+    inout vdd, vss, y, x, z;
+    electrical vdd, vss, y, x, z;
+    electrical mid, noise, follower, mirror;
+
+    parameter real alpha0 = 1 from [0:inf);
+    parameter real alpha_pole_hz = 1e9 from (0:inf);
+    parameter real rx = 10 from [0:inf);
+    parameter real lx = 4e-6 from [0:inf);
+    parameter real ai0 = 1 from [0:inf);
+    parameter real ai_pole_hz = 1e9 from (0:inf);
+    parameter real gzy = 0;
+    parameter real czy = 0.8e-12;
+    parameter real gzo = 1e-7 from [0:inf);
+    parameter real czo = 0.3e-12 from [0:inf);
+    parameter real cy = 0.2e-12 from [0:inf);
+    parameter real vn_white = 0 from [0:inf);
+    parameter real vn_corner_hz = 0 from [0:inf);
+    parameter real in_white = 0 from [0:inf);
+    parameter real in_corner_hz = 0 from [0:inf);
+
+    branch (mid, vss) reference;
+    branch (x, mid) xport;
+    branch (z, mid) zport;
+    branch (y, vss) gate;
+
+    analog begin
+        // mid-supply
+        V(reference) <+ 0.5 * V(vdd, vss);
+
+        // input noise
+        // the noise currents flow in a one-ohm node, so its voltage carries the density in V/sqrt(Hz)
+        I(noise, mid) <+ V(noise, mid);
+        I(noise, mid) <+ white_noise(vn_white * vn_white, "vn_white");
+        I(noise, mid) <+ flicker_noise(vn_white * vn_white * vn_corner_hz, 1, "vn_flicker");
+
+        // voltage follower
+        I(follower, mid) <+ V(follower, mid) - alpha0 * (V(y, mid) + V(noise, mid));
+        I(follower, mid) <+ ddt(V(follower, mid)) / (2 * `M_PI * alpha_pole_hz);
+        V(xport) <+ V(follower, mid) + rx * I(xport) + lx * ddt(I(xport));
+
+        // current mirror, one volt per ampere
+        I(mirror, mid) <+ V(mirror, mid) - ai0 * I(xport);
+        I(mirror, mid) <+ ddt(V(mirror, mid)) / (2 * `M_PI * ai_pole_hz);
+
+        // z output
+        I(zport) <+ V(mirror, mid);
+        I(zport) <+ gzy * V(y, mid) + czy * ddt(V(y, mid));
+        I(zport) <+ gzo * V(zport) + czo * ddt(V(zport));
+        I(zport) <+ white_noise(in_white * in_white, "in_white");
+        I(zport) <+ flicker_noise(in_white * in_white * in_corner_hz, 1, "in_flicker");
+
+        // y gate
+        I(gate) <+ cy * ddt(V(gate));
+    end
+endmodule
