@@ -9,12 +9,11 @@ module buffer_model(vdd, vss, inp, fb, out);
     parameter real gain0 = 3e3 from (0:inf);
     parameter real ugf_hz = 200e6 from (0:inf);
     parameter real p2_hz = 500e6 from (0:inf);
-    parameter real rout = 2e3 from [0:inf);
+    parameter real rout = 2e3 from (0:inf);
     parameter real vn_white = 0 from [0:inf);
     parameter real vn_corner_hz = 0 from [0:inf);
 
     branch (mid, vss) reference;
-    branch (out, mid) drive;
 
     analog begin
         // mid-supply
@@ -35,6 +34,6 @@ module buffer_model(vdd, vss, inp, fb, out);
         I(second, mid) <+ ddt(V(second, mid)) / (2 * `M_PI * p2_hz);
 
         // output
-        V(drive) <+ V(second, mid) + rout * I(drive);
+        I(out, mid) <+ (V(out, mid) - V(second, mid)) / rout;
     end
 endmodule

@@ -4,7 +4,7 @@
 module ccii_model(vdd, vss, y, x, z);
     inout vdd, vss, y, x, z;
     electrical vdd, vss, y, x, z;
-    electrical mid, noise, follower, mirror;
+    electrical mid, voltage_noise, current_noise, follower, current, mirror;
 
     parameter real alpha0 = 1 from [0:inf);
     parameter real alpha_pole_hz = 1e9 from (0:inf);
@@ -23,7 +23,6 @@ module ccii_model(vdd, vss, y, x, z);
     parameter real in_corner_hz = 0 from [0:inf);
 
     branch (mid, vss) reference;
-    branch (x, mid) xport;
     branch (z, mid) zport;
     branch (y, vss) gate;
 
@@ -31,27 +30,33 @@ module ccii_model(vdd, vss, y, x, z);
         // mid-supply
         V(reference) <+ 0.5 * V(vdd, vss);
 
-        // input noise
-        // the noise currents flow in a one-ohm node, so its voltage carries the density in V/sqrt(Hz)
-        I(noise, mid) <+ V(noise, mid);
-        I(noise, mid) <+ white_noise(vn_white * vn_white, "vn_white");
-        I(noise, mid) <+ flicker_noise(vn_white * vn_white * vn_corner_hz, 1, "vn_flicker");
+        // noise sources
+        // each source drives its own one-ohm node, so the node voltage carries the density. openvaf
+        // dropped reactive jacobian entries of this model while a noise source shared the z branch.
+        I(voltage_noise, mid) <+ V(voltage_noise, mid);
+        I(voltage_noise, mid) <+ white_noise(vn_white * vn_white, "vn_white");
+        I(voltage_noise, mid) <+ flicker_noise(vn_white * vn_white * vn_corner_hz, 1, "vn_flicker");
+        I(current_noise, mid) <+ V(current_noise, mid);
+        I(current_noise, mid) <+ white_noise(in_white * in_white, "in_white");
+        I(current_noise, mid) <+ flicker_noise(in_white * in_white * in_corner_hz, 1, "in_flicker");
 
         // voltage follower
-        I(follower, mid) <+ V(follower, mid) - alpha0 * (V(y, mid) + V(noise, mid));
+        I(follower, mid) <+ V(follower, mid) - alpha0 * (V(y, mid) + V(voltage_noise, mid));
         I(follower, mid) <+ ddt(V(follower, mid)) / (2 * `M_PI * alpha_pole_hz);
-        V(xport) <+ V(follower, mid) + rx * I(xport) + lx * ddt(I(xport));
+
+        // x port, its current held on a node at one volt per ampere
+        I(x, mid) <+ V(current, mid);
+        I(current, mid) <+ V(x, follower) - rx * V(current, mid) - lx * ddt(V(current, mid));
 
         // current mirror, one volt per ampere
-        I(mirror, mid) <+ V(mirror, mid) - ai0 * I(xport);
+        I(mirror, mid) <+ V(mirror, mid) - ai0 * V(current, mid);
         I(mirror, mid) <+ ddt(V(mirror, mid)) / (2 * `M_PI * ai_pole_hz);
 
         // z output
         I(zport) <+ V(mirror, mid);
         I(zport) <+ gzy * V(y, mid) + czy * ddt(V(y, mid));
         I(zport) <+ gzo * V(zport) + czo * ddt(V(zport));
-        I(zport) <+ white_noise(in_white * in_white, "in_white");
-        I(zport) <+ flicker_noise(in_white * in_white * in_corner_hz, 1, "in_flicker");
+        I(zport) <+ V(current_noise, mid);
 
         // y gate
         I(gate) <+ cy * ddt(V(gate));

@@ -171,6 +171,21 @@ def test_buffer_response(tmp_path, models):
     assert np.allclose(vector(data, "v(outload)"), gain * share / (1 + gain * share), rtol=1e-6, atol=0)
 
 
+def test_buffer_mid_supply_and_return_current(tmp_path, models):
+    folder = simulate("model_buffer_dc.sp", tmp_path, models)
+    data = read_wrdata(folder / "buffer_dc.txt")
+    mid = (1.9 + 0.1) / 2
+    vin = data["v-sweep"]
+    gain0 = AMPLIFIER["gain0"]
+    assert len(vin) == 3
+    assert np.allclose(vector(data, "v(follow)"), mid + gain0 / (1 + gain0) * (vin - mid), rtol=1e-9, atol=0)
+    into_out = (0.6 - mid) / AMPLIFIER["rout"]
+    assert np.allclose(-vector(data, "i(vout)"), into_out, rtol=1e-9, atol=0)
+    assert np.all(vector(data, "i(vdd)") == 0)
+    assert np.all(vector(data, "i(vin)") == 0)
+    assert np.allclose(vector(data, "i(vss)"), into_out, rtol=1e-8, atol=0)
+
+
 # noise
 
 @pytest.mark.parametrize("ohms", [10e3, 40e3])
