@@ -11,6 +11,7 @@ from . import measure
 from .benches import figure, tian_file_pair
 from .spicedata import read_wrdata
 
+CONVEYORS = ("ccii1", "ccii2", "ccii3")
 ZX_CONDITIONS = ("zero", "plus", "minus")
 
 
@@ -26,13 +27,17 @@ def x_impedances(path, frequencies):
 
 
 def ccii_zx(folder):
-    worst = {}
-    for condition in ZX_CONDITIONS:
-        at_200k, at_2m = x_impedances(folder / f"zx_{condition}.txt", (200e3, 2e6))
-        figure(f"zx_2mhz_{condition}_ohm", at_2m)
-        figure(f"zx_200k_{condition}_ohm", at_200k)
-        worst["2mhz"] = max(worst.get("2mhz", 0.0), at_2m)
-        worst["200k"] = max(worst.get("200k", 0.0), at_200k)
+    """|Zx| of every conveyor under each standing X current, and the worst of them."""
+    worst = {"2mhz": 0.0, "200k": 0.0}
+    for conveyor in CONVEYORS:
+        own = 0.0
+        for condition in ZX_CONDITIONS:
+            at_200k, at_2m = x_impedances(folder / f"zx_{conveyor}_{condition}.txt", (200e3, 2e6))
+            figure(f"zx_2mhz_{conveyor}_{condition}_ohm", at_2m)
+            own = max(own, at_2m)
+            worst["2mhz"] = max(worst["2mhz"], at_2m)
+            worst["200k"] = max(worst["200k"], at_200k)
+        figure(f"zx_2mhz_{conveyor}_ohm", own)
     figure("zx_2mhz_ohm", worst["2mhz"])
     figure("zx_200k_ohm", worst["200k"])
 

@@ -30,7 +30,8 @@ vin src vref dc 0 ac 0 sin(0 0.2 200k 5u)
 rsrc src inp 1k noisy=0
 
 * follower and loop probe
-xbuf vdd 0 inp out fb ibuf buffer
+xbuf vdd 0 inp outpin fb ibuf buffer
+voutsense out outpin 0
 vprobe_buffer fb out dc 0 ac 1
 iprobe_buffer 0 fb dc 0 ac 0
 
@@ -40,11 +41,14 @@ rx3 x3 vcm 50
 radc out adc 100
 cadc adc 0 2p
 
+* test current for the output impedance
+izout 0 out dc 0 ac 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save out inp fb i(vdd) i(vprobe_buffer) inoise_spectrum onoise_spectrum inoise_total onoise_total
+save out inp fb i(vdd) i(vprobe_buffer) i(voutsense) inoise_spectrum onoise_spectrum inoise_total onoise_total
 
 * loop gain, voltage then current injection
 ac dec 40 10k 1g
@@ -75,6 +79,14 @@ ac lin 1 2meg 2meg
 let lag_2mhz_deg = -180/pi*cph(v(out)/v(inp))
 print lag_2mhz_deg
 
+* closed-loop output impedance: the test current's share into the buffer, read at its pin
+alter vin acmag = 0
+alter izout acmag = 1
+ac dec 40 10k 1g
+wrdata buffer_zout.txt v(out) i(voutsense)
+alter izout acmag = 0
+alter vin acmag = 1
+
 * input noise at 1 mhz
 noise v(out) vin lin 1 1meg 1meg
 let vn_1mhz_nv = inoise_spectrum*1e9
@@ -85,6 +97,8 @@ print vn_1mhz_nv
 noise v(out) vin dec 40 1k 10meg
 let vn_int_uvrms = onoise_total*1e6
 print vn_int_uvrms
+setplot previous
+wrdata buffer_noise.txt inoise_spectrum
 
 * idle current before the tone
 tran 2n 25u 0 2n

@@ -82,23 +82,29 @@ def test_x_impedance_deembedding(tmp_path):
     omega = 2 * np.pi * 2e6
     tail = 50 / (1 + 1j * omega * 50 * 1e-9)
     for condition, series in (("zero", 30), ("plus", 60), ("minus", 45)):
-        (at_2m,) = post.x_impedances(folder / f"zx_{condition}.txt", (2e6,))
+        (at_2m,) = post.x_impedances(folder / f"zx_ccii1_{condition}.txt", (2e6,))
         assert at_2m == pytest.approx(abs(series + tail), rel=2e-3)
 
 
-def test_zx_takes_the_worst_condition_in_either_order(tmp_path, capsys):
+def test_zx_takes_the_worst_condition_and_conveyor_in_either_order(tmp_path, capsys):
     folder = simulate("zx_network.sp", tmp_path)
     post.ccii_zx(folder)
     first = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(first["zx_2mhz_ohm"]) == pytest.approx(float(first["zx_2mhz_plus_ohm"]))
+    omega = 2 * np.pi * 2e6
+    worst = abs(80 + 50 / (1 + 1j * omega * 50 * 1e-9))
+    assert float(first["zx_2mhz_ohm"]) == pytest.approx(worst, rel=2e-3)
+    assert float(first["zx_2mhz_ohm"]) == pytest.approx(float(first["zx_2mhz_ccii3_plus_ohm"]))
+    assert float(first["zx_2mhz_ccii1_ohm"]) == pytest.approx(float(first["zx_2mhz_ccii1_plus_ohm"]))
+    assert float(first["zx_2mhz_ccii2_ohm"]) == pytest.approx(float(first["zx_2mhz_ccii2_minus_ohm"]))
 
-    (folder / "zx_plus.txt").rename(folder / "swap.txt")
-    (folder / "zx_zero.txt").rename(folder / "zx_plus.txt")
-    (folder / "swap.txt").rename(folder / "zx_zero.txt")
+    (folder / "zx_ccii3_plus.txt").rename(folder / "swap.txt")
+    (folder / "zx_ccii1_zero.txt").rename(folder / "zx_ccii3_plus.txt")
+    (folder / "swap.txt").rename(folder / "zx_ccii1_zero.txt")
     post.ccii_zx(folder)
     second = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(second["zx_2mhz_ohm"]) == pytest.approx(float(first["zx_2mhz_ohm"]))
-    assert float(second["zx_2mhz_ohm"]) == pytest.approx(float(second["zx_2mhz_zero_ohm"]))
+    assert float(second["zx_2mhz_ohm"]) == pytest.approx(float(second["zx_2mhz_ccii1_zero_ohm"]))
+    assert float(second["zx_2mhz_ccii3_ohm"]) < float(first["zx_2mhz_ccii3_ohm"])
 
 
 def test_zx_without_the_resistor_is_not_zx():
@@ -111,7 +117,7 @@ def test_zx_without_the_resistor_is_not_zx():
 
 def test_zx_missing_condition_fails(tmp_path):
     folder = simulate("zx_network.sp", tmp_path)
-    (folder / "zx_minus.txt").unlink()
+    (folder / "zx_ccii2_minus.txt").unlink()
     with pytest.raises(DataError):
         post.ccii_zx(folder)
 

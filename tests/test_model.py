@@ -20,17 +20,6 @@ AMPLIFIER = dict(gain0=2500, ugf_hz=180e6, p2_hz=420e6, rout=3.3e3, vn_white=22e
 LOAD = 1.5e3
 
 
-@pytest.fixture(scope="session")
-def models(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("models")
-    result = subprocess.run(["make", "-s", "model", f"MODEL_BUILD={folder}"], cwd=ROOT,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    for name in ("ccii", "buffer"):
-        assert (folder / f"{name}.osdi").is_file(), f"make model left no {name}.osdi"
-    return folder
-
-
 def simulate(case, tmp_path, models):
     """Run a model deck from tests/cases next to the compiled models and return its folder."""
     shutil.copy(CASES / case, tmp_path / case)
