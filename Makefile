@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps filter test pytest signoff sim layout layout-png
+.PHONY: all deps filter test pytest signoff sim parents layout layout-png
 
 all: filter
 
@@ -38,6 +38,10 @@ signoff: deps layout
 # one bench at one corner while designing
 sim: deps
 	signoff sim signoff/athryx.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# the edited parents that loops.sp and kick.sp include, after a change in cells/
+parents:
+	$(PYTHON) -m athryx.deck
 
 # the conveyor's layout from its script. magic ends with status 0 even when the script
 # fails, so the gds is removed first and must be there afterwards.

@@ -1,8 +1,10 @@
 """Whole-filter benches: python3 -m athryx.benches BENCH.
 
-Each bench finds the best trim code itself where it needs one, because benches
-share no results. Figures go to standard output as "name = value"; everything
-else goes to the run folder.
+Each bench runs its deck in benches/ (filter_overload runs filter_thd.sp) and
+measures from the deck's wrdata files. Where a bench needs the best trim code,
+it first finds it itself with filter_ac.sp, because benches share no results.
+Figures go to standard output as "name = value"; everything else goes to the
+run folder.
 """
 
 import sys
@@ -10,89 +12,25 @@ import sys
 import numpy as np
 
 from . import measure
-from .deck import LOOP_PROBES, Corner, deck, probe_path, run
+from .deck import CONTROL_SETTINGS, KICK_SECONDS, LOOP_PROBES, Corner, bench_text, probe_path, run
 from .spicedata import read_wrdata, vector
 
 TARGET_HZ = 2.0e6
 CODES = range(8)
 NOMINAL_CODE = 3
 AC_SWEEP = "ac dec 50 1k 100meg"
-NOISE_SWEEP = "dec 40 1k 10meg"
-LOOP_SWEEP = "dec 20 1meg 1g"
 BREAK_OFFSET_LIMIT = 1e-6
 OUTER_LOOP_SHARE_LIMIT = 0.05
 TONE_HZ = 200e3
 STOP_TONE_HZ = 10e6
-KICK_AMPS = 10e-6
-KICK_SECONDS = 1e-6
 SUPPLY_STEP_VOLTS = 0.05
 SUPPLY_STEP_SECONDS = 4e-6
 KICK_STOP_SECONDS = 7e-6
-EDGE_SECONDS = 1e-9
 RING_CORNER_HZ = 20e6
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
-
-
-def circuit(corner, code=NOMINAL_CODE, stimulus="ac", amplitude=0.0, noiseless_source=False):
-    """The filter with its bench: supply, VCM through 10 ohm, IN and TRIM through 1 kohm, ADC load.
-
-    The "supply-step" stimulus holds IN quiet and steps VDD up by SUPPLY_STEP_VOLTS.
-    """
-    vdd = corner.vdd
-    bits = [(code >> bit) & 1 for bit in range(3)]
-    if stimulus == "power-up":
-        supply = f"vsupply vdd 0 pwl(0 0 1u {vdd})"
-        common = f"vcommon vcm_source 0 pwl(0 0 1u {vdd / 2})"
-        source = [
-            f"vinput in_source tone_low pwl(0 0 1u {vdd / 2})",
-            f"vtone_low tone_low tone_high sin(0 {amplitude[0]} {TONE_HZ})",
-            f"vtone_high tone_high 0 sin(0 {amplitude[1]} {STOP_TONE_HZ})",
-        ]
-        trims = [f"vtrim{bit} trim{bit}_source 0 pwl(0 0 1u {bits[bit] * vdd})" for bit in range(3)]
-    else:
-        supply = f"vsupply vdd 0 dc {vdd}"
-        if stimulus == "supply-step":
-            rise = SUPPLY_STEP_SECONDS + EDGE_SECONDS
-            supply += (f" pwl(0 {vdd} {SUPPLY_STEP_SECONDS} {vdd}"
-                       f" {rise} {vdd + SUPPLY_STEP_VOLTS})")
-        common = f"vcommon vcm_source 0 dc {vdd / 2}"
-        if stimulus == "sine":
-            source = [f"vinput in_source 0 dc {vdd / 2} sin({vdd / 2} {amplitude} {TONE_HZ})"]
-        else:
-            source = [f"vinput in_source 0 dc {vdd / 2} ac {1 if stimulus == 'ac' else 0}"]
-        trims = [f"vtrim{bit} trim{bit}_source 0 dc {bits[bit] * vdd}" for bit in range(3)]
-    source_resistor = "rinput in_source in 1k" + (" noisy=0" if noiseless_source else "")
-    return "\n".join([
-        supply,
-        common,
-        "rcommon vcm_source vcm 10",
-        *source,
-        source_resistor,
-        *trims,
-        *(f"rtrim{bit} trim{bit}_source trim{bit} 1k" for bit in range(3)),
-        "xdut vdd 0 vcm in out trim0 trim1 trim2 athryx_lpf",
-        "* adc sampling network: 100 ohm and 2 pF",
-        "xsample_resistor out sample 0 sky130_fd_pr__res_high_po w=10 l=1.78",
-        "xsample_capacitor sample 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62",
-    ])
-
-
-def set_code(corner, code):
-    return "\n".join(f"alter vtrim{bit} dc = {((code >> bit) & 1) * corner.vdd}" for bit in range(3))
-
-
-def trim_search(corner, extra=""):
-    """AC at every trim code; returns each code's file names, and runs extra after each AC."""
-    control = []
-    for code in CODES:
-        control += [set_code(corner, code), AC_SWEEP, f"wrdata ac_code{code}.txt v(out) v(in)"]
-        if extra:
-            control.append(extra.format(code=code))
-        control.append("destroy all")
-    return "\n".join(control)
 
 
 def responses(files):
@@ -115,12 +53,23 @@ def cutoffs(response_by_code):
     return found
 
 
+def search_control():
+    """An AC at every trim code in one ngspice run.
+
+    alterparam and reset rebuild the circuit at each code, and a mismatch
+    sample stays the same across them.
+    """
+    control = [CONTROL_SETTINGS]
+    for code in CODES:
+        control += [f"alterparam code={code}", "reset", AC_SWEEP,
+                    f"wrdata ac_code{code}.txt v(out) v(in)", "destroy all"]
+    return "\n".join(control)
+
+
 def search(corner, bench):
     """Run the trim search and return the best code, every code's cutoff and response."""
-    outputs = [f"ac_code{code}.txt" for code in CODES]
-    text = deck(corner, f"{bench} trim search at {corner.name}", circuit(corner),
-                trim_search(corner))
-    run(corner, f"{bench}_search", text, outputs)
+    text = bench_text("filter_ac", corner, control=search_control())
+    run(corner, f"{bench}_search", text)
     response_by_code = responses({code: corner.folder / f"ac_code{code}.txt" for code in CODES})
     fc_by_code = cutoffs(response_by_code)
     for code, fc in fc_by_code.items():
@@ -131,29 +80,22 @@ def search(corner, bench):
 
 
 def filter_ac(corner):
-    best, fc_by_code, response_by_code = search(corner, "filter_ac")
-    freq, response = response_by_code[best]
-    for code, fc in fc_by_code.items():
-        if fc is not None:
-            figure(f"fc_code{code}_mhz", fc / 1e6)
+    best, fc_by_code, _ = search(corner, "filter_ac")
+    (path,) = run(corner, "filter_ac", bench_text("filter_ac", corner, code=best))
+    freq, response = responses({best: path})[best]
+    fc = measure.cutoff(freq, response)
+    for code, fc_code in fc_by_code.items():
+        if fc_code is not None:
+            figure(f"fc_code{code}_mhz", fc_code / 1e6)
     figure("best_code", best)
-    figure("fc_mhz", fc_by_code[best] / 1e6)
+    figure("fc_mhz", fc / 1e6)
     figure("gain_100k_db", measure.gain_db(freq, response, 100e3))
-    figure("butterworth_deviation_db",
-           measure.butterworth_deviation_db(freq, response, fc_by_code[best]))
+    figure("butterworth_deviation_db", measure.butterworth_deviation_db(freq, response, fc))
 
 
 def filter_noise(corner):
-    extra = (f"noise v(out) vinput {NOISE_SWEEP} 1\n"
-             "wrdata noise_code{code}.txt all")
-    text = deck(corner, f"filter_noise at {corner.name}", circuit(corner, noiseless_source=True),
-                trim_search(corner, extra))
-    outputs = [f"ac_code{code}.txt" for code in CODES] + [f"noise_code{code}.txt" for code in CODES]
-    run(corner, "filter_noise", text, outputs)
-    response_by_code = responses({code: corner.folder / f"ac_code{code}.txt" for code in CODES})
-    fc_by_code = cutoffs(response_by_code)
-    best = measure.best_code(fc_by_code, TARGET_HZ)
-    path = corner.folder / f"noise_code{best}.txt"
+    best, _, _ = search(corner, "filter_noise")
+    (path,) = run(corner, "filter_noise", bench_text("filter_noise", corner, code=best))
     totals = read_wrdata(path)
     total = vector(totals, "onoise_total", path)[0]
     figure("best_code", best)
@@ -199,12 +141,19 @@ def noise_by_block(totals):
 
 
 def tone_at_out(corner, name, out_peak):
-    """Harmonic amplitudes at OUT with a 200 kHz tone of out_peak there, at the best trim code."""
+    """Harmonic amplitudes at OUT with a 200 kHz tone of out_peak there, at the best trim code.
+
+    Both tone benches run filter_thd.sp, with its tone set from the best code's gain.
+    """
     best, _, response_by_code = search(corner, name)
     freq, response = response_by_code[best]
     gain = abs(measure.at_frequency(freq, response, TONE_HZ))
     figure("best_code", best)
-    return sine_run(corner, best, out_peak / gain, name)
+    text = bench_text("filter_thd", corner, code=best, params={"tone": out_peak / gain})
+    (path,) = run(corner, name, text)
+    data = read_wrdata(path)
+    return measure.harmonics(vector(data, "time", path), vector(data, "v(out)", path),
+                             TONE_HZ, count=5, periods=4)
 
 
 def filter_thd(corner):
@@ -227,31 +176,10 @@ def filter_overload(corner):
     figure("thd_overload_db", measure.thd_db(overload))
 
 
-def sine_run(corner, code, amplitude, name, periods=4):
-    """Harmonic amplitudes at OUT for a 200 kHz sine at IN, after two periods of settling."""
-    settle = 2 / TONE_HZ
-    stop = settle + (periods + 0.1) / TONE_HZ
-    control = "\n".join([
-        "option reltol=1e-4",
-        # 5 ns gave the thd of 2 ns to 0.001 dB at tt on the extracted conveyor, in 35% less time
-        f"tran 5n {stop} {settle} 5n",
-        f"wrdata {name}.txt v(out) v(in)",
-    ])
-    text = deck(corner, f"{name} at {corner.name}", circuit(corner, code, "sine", amplitude), control)
-    (path,) = run(corner, name, text, [f"{name}.txt"])
-    data = read_wrdata(path)
-    return measure.harmonics(vector(data, "time", path), vector(data, "v(out)", path),
-                             TONE_HZ, count=5, periods=periods)
-
-
 def func(corner):
     best, _, _ = search(corner, "func")
     window = 2 / TONE_HZ
-    stop = 5e-6 + window
-    control = "\n".join([f"tran 1n {stop} 0 1n", "wrdata func.txt v(out) v(in)"])
-    text = deck(corner, f"func at {corner.name}",
-                circuit(corner, best, "power-up", (0.15, 0.05)), control)
-    (path,) = run(corner, "func", text, ["func.txt"])
+    (path,) = run(corner, "func", bench_text("func", corner, code=best))
     data = read_wrdata(path)
     time = vector(data, "time", path)
     gains = {}
@@ -272,23 +200,7 @@ def loops(corner):
     error at its feedback input, not against X, and it falls to about 1% only from
     1 MHz, where the sweep starts.
     """
-    control = ["op", "wrdata loops_op.txt v(xdut.n1) v(xdut.y2_break)", "destroy all"]
-    outputs = ["loops_op.txt", "loops_break.txt"]
-    for probe in LOOP_PROBES:
-        node, voltage, current = probe_path(probe)
-        for run_name, source in (("v", voltage), ("i", current)):
-            control += [
-                f"alter @{source}[acmag] = 1",
-                f"ac {LOOP_SWEEP}",
-                f"wrdata {probe}_{run_name}.txt v({node}) i({voltage})",
-            ]
-            if (probe, run_name) == ("ccii2", "v"):
-                control.append(f"wrdata loops_break.txt v(xdut.y2_break) v({node})")
-            control += [f"alter @{source}[acmag] = 0", "destroy all"]
-            outputs.append(f"{probe}_{run_name}.txt")
-    text = deck(corner, f"loops at {corner.name}", circuit(corner, stimulus="quiet"),
-                "\n".join(control), probes=True, outer_loop_open=True)
-    run(corner, "loops", text, outputs)
+    run(corner, "loops", bench_text("loops", corner, code=NOMINAL_CODE))
 
     # loop break
     path = corner.folder / "loops_op.txt"
@@ -335,17 +247,7 @@ def kick(corner):
     every stage.
     """
     best, _, _ = search(corner, "kick")
-    rise = KICK_SECONDS + EDGE_SECONDS
-    source = f"ikick VSS n1 pwl(0 0 {KICK_SECONDS} 0 {rise} {KICK_AMPS})"
-    control = "\n".join([
-        "option reltol=1e-5 vntol=1e-8 method=gear",
-        # 0.5 ns steps read the ring of 0.25 ns within 0.5% at ff_hot, in 40% less time
-        f"tran 0.1n {KICK_STOP_SECONDS} 0 0.5n",
-        "wrdata kick.txt v(out) v(vdd)",
-    ])
-    text = deck(corner, f"kick at {corner.name}", circuit(corner, best, "supply-step"), control,
-                kick=source)
-    (path,) = run(corner, "kick", text, ["kick.txt"])
+    (path,) = run(corner, "kick", bench_text("kick", corner, code=best))
     data = read_wrdata(path)
     time = vector(data, "time", path)
     out = vector(data, "v(out)", path)
@@ -367,10 +269,7 @@ def kick(corner):
 
 
 def idle(corner):
-    control = "\n".join(["tran 5n 10u 0 5n", "wrdata idle.txt i(vsupply)"])
-    text = deck(corner, f"idle at {corner.name}",
-                circuit(corner, stimulus="power-up", amplitude=(0, 0)), control)
-    (path,) = run(corner, "idle", text, ["idle.txt"])
+    (path,) = run(corner, "idle", bench_text("idle", corner, code=NOMINAL_CODE))
     data = read_wrdata(path)
     time = vector(data, "time", path)
     current = -vector(data, "i(vsupply)", path)

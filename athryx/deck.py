@@ -1,20 +1,32 @@
-"""Decks for the whole-filter benches, and running them in ngspice.
+"""The whole-filter decks of benches/, and running them in ngspice.
 
-Under signoff the corner's models come from $SIGNOFF_HEADER and the leaf cells
-from $SIGNOFF_NETLIST. Run by hand, the same decks take the kit's typical
-corner and the leaf cells from cells/.
+Each deck runs by hand in benches/ at the kit's typical corner. For a run from
+here, its own models, leaf-cell includes, .temp and .param vdd give way to the
+corner's header and netlist, and its parents are built again from cells/.
+
+python3 -m athryx.deck writes the edited parents that loops.sp and kick.sp
+include when they are run by hand.
 """
 
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 LEAF_CELLS = ("ccii", "buffer", "bias", "trimcap")
 PARENT_CELLS = ("integrator", "invamp", "athryx_lpf")
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+CONTROL_SETTINGS = "set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10"
+GENERATE_COMMAND = "python3 -m athryx.deck"
+
+# current step into n1
+KICK_AMPS = 10e-6
+KICK_SECONDS = 1e-6
+EDGE_SECONDS = 1e-9
 
 # the conveyors' feedback inputs and the buffer's, as instance paths in the dut
 LOOP_PROBES = {
@@ -22,6 +34,12 @@ LOOP_PROBES = {
     "ccii2": ("xintegrator2", "integrator"),
     "ccii3": ("xinvamp", "invamp"),
     "buffer": ("", "athryx_lpf"),
+}
+
+# benches whose parents are edited
+PARENT_EDITS = {
+    "loops": {"probes": True, "outer_loop_open": True},
+    "kick": {"kick": f"ikick VSS n1 pwl(0 0 {KICK_SECONDS} 0 {KICK_SECONDS + EDGE_SECONDS} {KICK_AMPS})"},
 }
 
 
@@ -54,14 +72,15 @@ class Corner:
         (self.folder / ".spiceinit").write_text(SPICEINIT)
 
 
-def parent_cells(probes=False, outer_loop_open=False, kick=None):
+def parent_cells(probes=False, outer_loop_open=False, kick=None, text=None):
     """Text of the parent cells, edited for a bench where asked.
 
-    probes puts Tian probes at every follower's feedback input, outer_loop_open
-    opens the filter's loop for ac at CCII2's Y, and kick adds the given current
-    source line into N1.
+    text is the parents to edit, by default read from cells/. probes puts Tian
+    probes at every follower's feedback input, outer_loop_open opens the filter's
+    loop for ac at CCII2's Y, and kick adds the given current source line into N1.
     """
-    text = "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in PARENT_CELLS)
+    if text is None:
+        text = "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in PARENT_CELLS)
     if probes:
         for subckt in ("integrator", "invamp"):
             text = _edit_instance(text, subckt, "ccii", _probe_lines)
@@ -74,6 +93,21 @@ def parent_cells(probes=False, outer_loop_open=False, kick=None):
             raise SimulationError(f"athryx_lpf has no net {', '.join(sorted(missing))} for the kick")
         text = _edit_instance(text, "athryx_lpf", "invamp", lambda tokens: (tokens, [kick]))
     return text
+
+
+def bench_parents(bench, text=None):
+    """The parents as bench simulates them: text, or cells/, with the bench's edits."""
+    return parent_cells(text=text, **PARENT_EDITS.get(bench, {}))
+
+
+def parents_file(bench):
+    return BENCHES / f"parents_{bench}.spice"
+
+
+def generated_parents(bench):
+    """The committed text of parents_file(bench), built from cells/."""
+    first = f"* generated from cells/ by {GENERATE_COMMAND}, do not edit\n"
+    return first + bench_parents(bench).rstrip("\n") + "\n"
 
 
 def _nets(text, subckt):
@@ -144,27 +178,112 @@ def probe_path(probe):
     return prefix + "feedback_probe", f"v.{prefix}vprobe", f"i.{prefix}iprobe"
 
 
-def deck(corner, title, circuit, control, **edits):
-    """A whole deck: models, leaf cells, parents, the bench circuit and its control block."""
-    return "\n".join([
-        title,
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        parent_cells(**edits),
-        circuit,
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ])
+def bench_text(bench, corner, code=None, params=None, netlist=None, parents=None, control=None):
+    """The deck benches/BENCH.sp made ready to run at a corner, as text.
+
+    The deck's .lib line gives way to an include of corner.header (models,
+    temperature, vdd and any mismatch seed), and its own .temp and .param vdd
+    lines are dropped. Its includes of the leaf cells become netlist, and its
+    includes of the parents become parents, each placed once where the first
+    of them stood.
+
+    bench      name of the deck in benches/, without .sp
+    corner     a Corner, for its header and netlist files
+    code       trim code 0 to 7 set on the deck's .param code line; None keeps the deck's own
+    params     other .param values to set, by name (filter_thd's tone); each must have its
+               own .param line in the deck
+    netlist    SPICE text of the leaf cells; by default an include of corner.netlist
+    parents    SPICE text of integrator, invamp and athryx_lpf; by default
+               bench_parents(bench), read from cells/ with the bench's edits. A caller with
+               parents of its own that loops or kick is to probe passes them through
+               bench_parents(bench, text) first.
+    control    text that replaces everything between .control and .endc; None keeps the
+               deck's own. It should begin with CONTROL_SETTINGS, since the deck's settings
+               go with its block.
+    """
+    path = BENCHES / f"{bench}.sp"
+    if not path.is_file():
+        raise SimulationError(f"no deck {path}")
+    settings = dict(params or {})
+    if code is not None:
+        settings["code"] = code
+    leaves = netlist if netlist is not None else f".include {corner.netlist}"
+    parents = parents if parents is not None else bench_parents(bench)
+    lines = path.read_text().splitlines()
+    text = [lines[0]]
+    placed, done, in_control = set(), set(), False
+    for line in lines[1:]:
+        words = line.split()
+        first = words[0].lower() if words else ""
+
+        # control block
+        if first == ".control":
+            in_control = True
+            placed.add("control")
+            text.append(line)
+            if control is not None:
+                text.append(control.strip("\n"))
+            continue
+        if first == ".endc":
+            in_control = False
+        elif in_control:
+            if control is None:
+                text.append(line)
+            continue
+
+        # models and conditions
+        if first == ".lib":
+            if Path(words[1]).name != KIT_LIBRARY.name:
+                raise SimulationError(f"{path}: a .lib other than the kit's: {line}")
+            text.append(f".include {corner.header}")
+            placed.add("header")
+            continue
+        if first == ".temp" or re.match(r"(?i)\.param\s+vdd\s*=", line):
+            continue
+
+        # cells
+        if first in (".include", ".inc"):
+            stem = Path(words[1].strip("'\"")).stem
+            if stem in LEAF_CELLS:
+                group, replacement = "netlist", leaves
+            elif stem in PARENT_CELLS or stem == parents_file(bench).stem:
+                group, replacement = "parents", parents
+            else:
+                raise SimulationError(f"{path}: an include of neither a leaf cell nor the parents: {line}")
+            if group not in placed:
+                text.append(replacement.rstrip("\n"))
+                placed.add(group)
+            continue
+
+        # parameters set by the caller
+        match = re.match(r"(?i)\.param\s+(\w+)\s*=", line)
+        if match and match[1] in settings:
+            if len(line.split("=")) != 2:
+                raise SimulationError(f"{path}: {match[1]} shares its .param line: {line}")
+            text.append(f".param {match[1]}={settings[match[1]]}")
+            done.add(match[1])
+            continue
+        text.append(line)
+
+    missing = [part for part in ("header", "netlist", "parents", "control") if part not in placed]
+    missing += [f".param {name}" for name in settings if name not in done]
+    if missing:
+        raise SimulationError(f"{path} has no {', '.join(missing)} to set")
+    return "\n".join(text) + "\n"
 
 
-def run(corner, name, text, outputs):
-    """Run one deck in the corner's folder and check that it wrote every output file."""
+def written_files(text):
+    """The files that a deck's wrdata lines name."""
+    return re.findall(r"(?im)^\s*wrdata\s+(\S+)", text)
+
+
+def run(corner, name, text, outputs=None):
+    """Run one deck in the corner's folder and check that it wrote every output file.
+
+    outputs defaults to every file that the deck's wrdata lines name.
+    """
+    if outputs is None:
+        outputs = written_files(text)
     path = corner.folder / f"{name}.sp"
     path.write_text(text)
     for output in outputs:
@@ -180,3 +299,18 @@ def run(corner, name, text, outputs):
         detail = "; ".join(errors[:3] + [f"no {output}" for output in missing[:3]])
         raise SimulationError(f"{name} failed at {corner.name} (exit {result.returncode}): {detail}; see {log}")
     return [corner.folder / output for output in outputs]
+
+
+def main(arguments):
+    if arguments:
+        print(f"usage: {GENERATE_COMMAND}", file=sys.stderr)
+        return 2
+    for bench in PARENT_EDITS:
+        path = parents_file(bench)
+        path.write_text(generated_parents(bench))
+        print(f"wrote {path.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,113 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from athryx import deck
+from athryx.benches import BENCHES, CODES, search_control
+from athryx.deck import (BENCHES as DECKS, GENERATE_COMMAND, PARENT_EDITS, ROOT, SPICEINIT, SimulationError,
+                         bench_text, generated_parents, parents_file)
+
+CORNER = SimpleNamespace(name="test", header=Path("/corner/header.spice"), netlist=Path("/corner/cells.spice"))
+DECK_NAMES = sorted({"filter_thd" if name == "filter_overload" else name for name in BENCHES})
+
+
+# generated parents
+
+@pytest.mark.parametrize("bench", sorted(PARENT_EDITS))
+def test_generated_parents_match_cells(bench):
+    path = parents_file(bench)
+    assert path.is_file(), f"{path} is missing: run {GENERATE_COMMAND}"
+    assert path.read_text() == generated_parents(bench), f"{path} differs from cells/: run {GENERATE_COMMAND}"
+
+
+@pytest.mark.parametrize("bench", sorted(PARENT_EDITS))
+def test_generated_parents_say_how(bench):
+    first = parents_file(bench).read_text().splitlines()[0]
+    assert first.startswith("* generated") and GENERATE_COMMAND in first
+
+
+# assembled decks
+
+@pytest.mark.parametrize("bench", DECK_NAMES)
+def test_bench_text_takes_the_corner(bench):
+    text = bench_text(bench, CORNER, code=5)
+    lines = text.lower().splitlines()
+    assert lines[0] == (DECKS / f"{bench}.sp").read_text().splitlines()[0].lower()
+    assert lines.count(f".include {CORNER.header}") == 1
+    assert lines.count(f".include {CORNER.netlist}") == 1
+    assert ".param code=5" in lines
+    assert not [line for line in lines if line.startswith((".lib", ".temp", ".param vdd", ".include ../"))]
+    assert not [line for line in lines if line.startswith(".include") and "parents_" in line]
+    for cell in ("integrator", "invamp", "athryx_lpf"):
+        assert len(re.findall(rf"(?m)^\.subckt {cell}\b", text.lower())) == 1
+    assert lines[-1] == ".end"
+
+
+def test_bench_text_edits_only_the_benches_that_need_it():
+    assert "feedback_probe" in bench_text("loops", CORNER)
+    assert "y2_break" in bench_text("loops", CORNER)
+    assert "ikick VSS n1" in bench_text("kick", CORNER)
+    for bench in ("filter_ac", "func"):
+        text = bench_text(bench, CORNER)
+        assert "feedback_probe" not in text and "ikick" not in text
+
+
+def test_bench_text_sets_the_tone():
+    text = bench_text("filter_thd", CORNER, code=2, params={"tone": 0.123})
+    assert ".param tone=0.123" in text.splitlines()
+    with pytest.raises(SimulationError):
+        bench_text("filter_ac", CORNER, params={"tone": 0.1})
+
+
+def test_bench_text_takes_other_cells_and_control():
+    text = bench_text("filter_ac", CORNER, netlist="* leaf model", parents="* parents model",
+                      control="echo done")
+    assert "* leaf model" in text and "* parents model" in text
+    assert ".subckt athryx_lpf" not in text.lower()
+    control = text[text.index(".control"):text.index(".endc")]
+    assert control.splitlines()[1:] == ["echo done"]
+
+
+@pytest.mark.parametrize("bench", ["filter_ac", "loops", "kick"])
+def test_a_patched_cell_reaches_the_run(bench, tmp_path, monkeypatch):
+    """The parents come from cells/ at run time, not from the committed parents files."""
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    patch = ROOT / "tests/faults/swapped_integrator_resistors.patch"
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    monkeypatch.setattr(deck, "ROOT", tmp_path)
+    text = bench_text(bench, CORNER)
+    assert re.search(r"(?m)^xintegrator1 .* integrator rlength=14\.95 cnom=42\.4$", text)
+
+
+def test_search_runs_every_code_in_one_deck():
+    text = bench_text("filter_ac", CORNER, control=search_control())
+    assert re.findall(r"(?m)^alterparam code=(\d)$", text) == [str(code) for code in CODES]
+    assert text.count("\nreset\n") == len(CODES)
+    assert "wrdata filter_ac.txt" not in text
+
+
+def test_trim_bits_follow_code_in_one_run(tmp_path):
+    """The deck's bit expressions, with alterparam and reset, drive the trim sources of every code."""
+    lines = (DECKS / "filter_ac.sp").read_text().splitlines()
+    kept = [line for line in lines if line.startswith((".param", "vtrim"))]
+    assert len([line for line in kept if line.startswith("vtrim")]) == 3
+    control = []
+    for code in CODES:
+        control += [f"alterparam code={code}", "reset", "op",
+                    "print v(trim0_source) v(trim1_source) v(trim2_source)"]
+    deck = ["trim bits", *kept, *(f"rload{bit} trim{bit}_source 0 1k" for bit in range(3)),
+            ".control", *control, ".endc", ".end"]
+    (tmp_path / "bits.sp").write_text("\n".join(deck) + "\n")
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", "bits.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    volts = [float(value) for value in re.findall(r"v\(trim\d_source\) = (\S+)", result.stdout)]
+    assert len(volts) == 3 * len(CODES), result.stdout
+    for code in CODES:
+        expected = [1.8 * ((code >> bit) & 1) for bit in range(3)]
+        assert volts[3 * code:3 * code + 3] == pytest.approx(expected, abs=1e-9), f"code {code}"

@@ -157,6 +157,7 @@ Two commands do all the set-up and the work on a fresh machine:
 | `make filter` | installs the Python packages if missing, runs the trim search of the whole filter at tt, prints its figures and writes `build/response.png` |
 | `make test` | installs the Python packages if missing, runs the unit tests (`pytest`), then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws the conveyor with Magic from `layout/ccii.tcl` into `build/layout/ccii.gds` |
+| `make parents` | writes benches/parents_loops.spice and benches/parents_kick.spice again from cells/ |
 | `make layout-png` | draws the built conveyor to `doc/ccii_layout.png` with KLayout |
 
 `make sim BENCH=filter_noise CORNER=ss_hot` runs one bench at one corner, without mismatch
@@ -176,13 +177,38 @@ the swing and the linearity of Iz/Ix, at the five corners. The results table
 above is written by `python3 -m athryx.results LABEL` from the last run of each
 configuration.
 
+### Whole-filter benches
+
+Every whole-filter bench is a plain ngspice deck in benches/: filter_ac.sp, filter_noise.sp,
+filter_thd.sp, func.sp, loops.sp, kick.sp and idle.sp. Each holds the filter with its bench
+(the supply, VCM through 10 ohm, IN and the trim pins through 1 kohm, and the ADC load of
+100 ohm and 2 pF) and writes its results with wrdata into the folder it runs in. A deck runs
+by hand at the kit's typical corner, 27 C and 1.8 V:
+
+```
+cd benches && ngspice -b filter_ac.sp
+```
+
+The trim code is the deck's `.param code` (3 as committed), and the three trim sources follow
+its bits. filter_thd.sp takes the tone's peak at IN from `.param tone`. loops.sp and kick.sp
+include parents_loops.spice and parents_kick.spice, the parent cells with the loop probes and
+the loop break, or with the current step into N1. Both are generated from cells/ by
+`make parents` and committed, and pytest fails when either differs from cells/.
+
+`python3 -m athryx.benches BENCH`, which `make sim` and signoff call, runs the same decks.
+The deck's models, .temp, .param vdd and leaf-cell includes give way to the corner's header
+and netlist, and its parents are built again from cells/, so a patched cell reaches the run.
+The best trim code comes from an AC at each of the eight codes in one ngspice run
+(`alterparam code=N` and `reset`, which keep a mismatch sample), and the bench's own deck
+then runs at that code. filter_overload runs filter_thd.sp with a tone 10% larger.
+
 ## Layout
 
 | folder | contents |
 |---|---|
 | cells/ | the hand-written subcircuits, one cell a file |
-| benches/ | block benches (plain ngspice decks) |
-| athryx/ | the Python that builds the whole-filter benches and turns simulator output into figures |
+| benches/ | block and whole-filter benches (plain ngspice decks), and the generated parents of loops.sp and kick.sp |
+| athryx/ | the Python that runs the whole-filter decks at a corner, finds the best trim code and turns simulator output into figures |
 | layout/ | the Magic script that draws the conveyor from the kit's device generators, and the script of its picture |
 | tests/ | pytest on known RC networks in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
