@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MODEL_BUILD ?= build/models
 
-.PHONY: all deps filter test pytest signoff sim layout layout-png model
+.PHONY: all deps filter test pytest signoff sim parents layout layout-png model
 
 all: filter
 
@@ -39,6 +39,10 @@ signoff: deps layout
 # one bench at one corner while designing
 sim: deps
 	signoff sim signoff/athryx.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# the edited parents that loops.sp and kick.sp include, after a change in cells/
+parents:
+	$(PYTHON) -m athryx.deck
 
 # the conveyor's layout from its script. magic ends with status 0 even when the script
 # fails, so the gds is removed first and must be there afterwards.
