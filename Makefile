@@ -27,7 +27,7 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q
 
-signoff: deps layout
+signoff: deps layout model
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -37,7 +37,7 @@ signoff: deps layout
 	@cat signoff/pending
 
 # one bench at one corner while designing
-sim: deps
+sim: deps model
 	signoff sim signoff/athryx.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # the edited parents that loops.sp and kick.sp include, after a change in cells/

@@ -194,7 +194,8 @@ def bench_text(bench, corner, code=None, params=None, netlist=None, parents=None
                own .param line in the deck
     netlist    SPICE text of the leaf cells; by default an include of corner.netlist
     parents    SPICE text of integrator, invamp and athryx_lpf; by default
-               bench_parents(bench), read from cells/ with the bench's edits. A caller with
+               bench_parents(bench), read from cells/ with the bench's edits, and left out
+               of a block bench that includes no parent. A caller with
                parents of its own that loops or kick is to probe passes them through
                bench_parents(bench, text) first.
     control    text that replaces everything between .control and .endc; None keeps the
@@ -208,7 +209,8 @@ def bench_text(bench, corner, code=None, params=None, netlist=None, parents=None
     if code is not None:
         settings["code"] = code
     leaves = netlist if netlist is not None else f".include {corner.netlist}"
-    parents = parents if parents is not None else bench_parents(bench)
+    explicit_parents = parents is not None
+    parents = parents if explicit_parents else bench_parents(bench)
     lines = path.read_text().splitlines()
     text = [lines[0]]
     placed, done, in_control = set(), set(), False
@@ -265,7 +267,8 @@ def bench_text(bench, corner, code=None, params=None, netlist=None, parents=None
             continue
         text.append(line)
 
-    missing = [part for part in ("header", "netlist", "parents", "control") if part not in placed]
+    required = ("header", "netlist", "control") + (("parents",) if explicit_parents else ())
+    missing = [part for part in required if part not in placed]
     missing += [f".param {name}" for name in settings if name not in done]
     if missing:
         raise SimulationError(f"{path} has no {', '.join(missing)} to set")

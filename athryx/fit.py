@@ -3,7 +3,8 @@
 Port voltages are about the AC ground and port currents flow into the port:
 
     V(X) = alpha_v(s) V(Y) + Zx(s) I(X),            Zx = rx + s lx
-    I(Z) = Ai(s) I(X) + Yzy(s) V(Y) + Yzo(s) V(Z),  Yzy = gzy + s czy, Yzo = gzo + s czo
+    I(Z) = Ai(s) I(X) + Yzy(s) V(Y) + Yzo(s) V(Z),  Yzo = gzo + s czo
+    Yzy = gzy + s czy / (1 + s/wzy)
     I(Y) = s cy V(Y)
 
 alpha_v and Ai have one pole each.
@@ -115,6 +116,25 @@ def single_pole_fit(freq, values):
     return gain, 1 / (2 * np.pi * tau)
 
 
+def compensation_fit(freq, values):
+    """gzy, czy and the pole frequency of gzy + s czy / (1 + s/wzy).
+
+    gzy is the real part at the sweep's first point, and the rest comes from
+    1 / (values - gzy) = 1/(s czy) + 1/(czy wzy) over the fit band.
+    """
+    conductance = values[0].real
+    band = _band(freq)
+    s = 2j * np.pi * freq[band]
+    inverse = 1 / (values[band] - conductance)
+    weight = 1 / np.abs(inverse)
+    columns = np.stack([1 / s, np.ones_like(s)], axis=-1) * weight[:, None]
+    a, b = complex_least_squares(columns, inverse * weight)
+    capacitance = 1 / a
+    if b * capacitance <= 0 or a / b > 2 * np.pi * 100e9:
+        return conductance, capacitance, np.inf
+    return conductance, capacitance, a / b / (2 * np.pi)
+
+
 def ccii_parameters(ports_folder, zx_folder, conveyor):
     """Every model parameter of one conveyor.
 
@@ -131,14 +151,14 @@ def ccii_parameters(ports_folder, zx_folder, conveyor):
     rx, lx = linear_fit(data["frequency"], zx)
     alpha0, alpha_pole = single_pole_fit(freq, solved["alpha"])
     ai0, ai_pole = single_pole_fit(freq, solved["ai"])
-    gzy, czy = linear_fit(freq, solved["yzy"])
+    gzy, czy, czy_pole = compensation_fit(freq, solved["yzy"])
     gzo, czo = linear_fit(freq, solved["yzo"])
     _, cy = linear_fit(freq, solved["yy"])
     return {
         "alpha0": alpha0.real, "alpha_pole_hz": alpha_pole,
         "rx": rx.real, "lx": lx.real,
         "ai0": ai0.real, "ai_pole_hz": ai_pole,
-        "gzy": gzy.real, "czy": czy.real,
+        "gzy": gzy, "czy": czy, "czy_pole_hz": czy_pole,
         "gzo": gzo.real, "czo": czo.real,
         "cy": cy.real,
     }
@@ -169,7 +189,9 @@ def ccii_noise_parameters(folder, conveyor):
     """Input voltage noise and the Z current noise that is not the input's, as white and 1/f.
 
     The X voltage noise reaches Z as its current through the noiseless R, so that
-    share is taken off the Z current noise before the fit.
+    share is taken off the Z current noise before the fit. Above a few MHz at ss_hot the
+    two are no longer apart (Ai turns and the X stack's own noise correlates), which is
+    why the fit stops at 1 MHz.
     """
     folder = Path(folder)
     x_path = folder / f"noise_{conveyor}_x.txt"
@@ -182,11 +204,12 @@ def ccii_noise_parameters(folder, conveyor):
     output = vector_of(x_data, "onoise_spectrum", x_path)
     inputs = vector_of(x_data, "inoise_spectrum", x_path)
     current = vector_of(z_data, "iz_spectrum", z_path)
-    own = current ** 2 - (output / NOISE_RESISTORS[conveyor]) ** 2
+    band = (freq >= NOISE_LOW_HZ) & (freq <= NOISE_HIGH_HZ)
+    own = current[band] ** 2 - (output[band] / NOISE_RESISTORS[conveyor]) ** 2
     if np.any(own <= 0):
         raise measure.MeasureError(f"{conveyor}: the Z current noise is below the input's share")
     vn_white, vn_corner = white_and_flicker(freq, inputs)
-    in_white, in_corner = white_and_flicker(freq, np.sqrt(own))
+    in_white, in_corner = white_and_flicker(freq[band], np.sqrt(own))
     return {"vn_white": vn_white, "vn_corner_hz": vn_corner,
             "in_white": in_white, "in_corner_hz": in_corner}
 

@@ -4,7 +4,7 @@
 module ccii_model(vdd, vss, y, x, z);
     inout vdd, vss, y, x, z;
     electrical vdd, vss, y, x, z;
-    electrical mid, voltage_noise, current_noise, follower, current, mirror;
+    electrical mid, voltage_noise, current_noise, follower, current, mirror, compensation;
 
     parameter real alpha0 = 1 from [0:inf);
     parameter real alpha_pole_hz = 1e9 from (0:inf);
@@ -14,6 +14,7 @@ module ccii_model(vdd, vss, y, x, z);
     parameter real ai_pole_hz = 1e9 from (0:inf);
     parameter real gzy = 0;
     parameter real czy = 0.8e-12;
+    parameter real czy_pole_hz = 1e9 from (0:inf);
     parameter real gzo = 1e-7 from [0:inf);
     parameter real czo = 0.3e-12 from [0:inf);
     parameter real cy = 0.2e-12 from [0:inf);
@@ -52,9 +53,14 @@ module ccii_model(vdd, vss, y, x, z);
         I(mirror, mid) <+ V(mirror, mid) - ai0 * V(current, mid);
         I(mirror, mid) <+ ddt(V(mirror, mid)) / (2 * `M_PI * ai_pole_hz);
 
+        // cc's current, which reaches z only as far as the follower loop supplies it,
+        // one volt per ampere
+        I(compensation, mid) <+ V(compensation, mid) - czy * ddt(V(y, mid));
+        I(compensation, mid) <+ ddt(V(compensation, mid)) / (2 * `M_PI * czy_pole_hz);
+
         // z output
         I(zport) <+ V(mirror, mid);
-        I(zport) <+ gzy * V(y, mid) + czy * ddt(V(y, mid));
+        I(zport) <+ gzy * V(y, mid) + V(compensation, mid);
         I(zport) <+ gzo * V(zport) + czo * ddt(V(zport));
         I(zport) <+ V(current_noise, mid);
 

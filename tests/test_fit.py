@@ -8,7 +8,7 @@ from test_model import simulate
 
 # the .model cards of tests/cases/fit_ccii.sp and fit_buffer.sp
 CONVEYOR = dict(alpha0=0.995, alpha_pole_hz=40e6, rx=3, lx=1.6e-6, ai0=0.99, ai_pole_hz=200e6,
-                gzy=-2e-6, czy=-2.5e-12, gzo=1.6e-6, czo=0.15e-12, cy=40e-15)
+                gzy=-2e-6, czy=-2.5e-12, czy_pole_hz=14e6, gzo=1.6e-6, czo=0.15e-12, cy=40e-15)
 NOISE = dict(vn_white=12e-9, vn_corner_hz=130e3, in_white=7e-12, in_corner_hz=60e3)
 BUFFER = dict(gain0=2600, ugf_hz=90e6, p2_hz=220e6, rout=470)
 
@@ -35,7 +35,7 @@ def test_port_solution_is_exact_at_each_frequency(conveyor_runs):
     freq, solved = fit.port_matrices(conveyor_runs, "ccii1")
     s = 2j * np.pi * freq
     assert np.allclose(solved["zx"], 3 + s * 1.6e-6, rtol=1e-4)
-    assert np.allclose(solved["yzy"], -2e-6 - s * 2.5e-12, rtol=1e-4)
+    assert np.allclose(solved["yzy"], -2e-6 - s * 2.5e-12 / (1 + s / (2 * np.pi * 14e6)), rtol=1e-4)
     assert np.allclose(solved["ai"], 0.99 / (1 + s / (2 * np.pi * 200e6)), rtol=1e-4)
 
 
@@ -77,6 +77,15 @@ def test_single_pole_fit_gives_no_pole_for_a_lead():
     gain, pole = fit.single_pole_fit(freq, 1 + 1j * freq / 50e6)
     assert gain == pytest.approx(1.0)
     assert np.isinf(pole)
+
+
+def test_compensation_fit_on_known_values():
+    freq = np.logspace(4, 8, 81)
+    s = 2j * np.pi * freq
+    conductance, capacitance, pole = fit.compensation_fit(freq, -1.5e-6 - s * 2.8e-12 / (1 + s / (2 * np.pi * 13e6)))
+    assert conductance == pytest.approx(-1.5e-6, rel=1e-3)
+    assert capacitance == pytest.approx(-2.8e-12, rel=1e-3)
+    assert pole == pytest.approx(13e6, rel=1e-3)
 
 
 def test_white_and_flicker_on_known_density():

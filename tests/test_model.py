@@ -14,7 +14,7 @@ KELVIN = 300.15
 
 # the .model cards of the decks
 CONVEYOR = dict(alpha0=0.993, alpha_pole_hz=150e6, rx=12, lx=3.5e-6, ai0=0.985, ai_pole_hz=80e6,
-                gzy=2e-6, czy=0.7e-12, gzo=3e-6, czo=0.45e-12, cy=0.35e-12)
+                gzy=2e-6, czy=0.7e-12, czy_pole_hz=60e6, gzo=3e-6, czo=0.45e-12, cy=0.35e-12)
 NOISY = dict(vn_white=18e-9, vn_corner_hz=120e3, in_white=2.5e-12, in_corner_hz=40e3)
 AMPLIFIER = dict(gain0=2500, ugf_hz=180e6, p2_hz=420e6, rout=3.3e3, vn_white=22e-9, vn_corner_hz=60e3)
 LOAD = 1.5e3
@@ -105,9 +105,12 @@ def test_z_from_y(conveyor_ac):
     data, _ = conveyor_ac
     freq = data["frequency"]
     yzy = -vector(data, "i(vzyzy)")
-    assert np.allclose(yzy.real, CONVEYOR["gzy"], rtol=1e-6, atol=0)
-    band = freq >= 1e3
-    assert np.allclose(yzy.imag[band] / omega(freq[band]), CONVEYOR["czy"], rtol=1e-6, atol=0)
+    assert yzy[0].real == pytest.approx(CONVEYOR["gzy"], rel=1e-6)
+    band = (freq >= 1e3) & (freq <= 1e5)
+    assert np.allclose(yzy.imag[band] / omega(freq[band]), CONVEYOR["czy"], rtol=1e-5, atol=0)
+    s = 1j * omega(freq)
+    expected = CONVEYOR["gzy"] + s * CONVEYOR["czy"] / (1 + s / omega(CONVEYOR["czy_pole_hz"]))
+    assert np.allclose(yzy, expected, rtol=1e-6, atol=0)
 
 
 def test_z_output_admittance(conveyor_ac):

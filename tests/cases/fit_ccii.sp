@@ -7,7 +7,7 @@ vdd vdd 0 dc 1.8
 vss vss 0 dc 0
 vhalf half 0 dc 0.9
 .model known ccii_model alpha0=0.995 alpha_pole_hz=40meg rx=3 lx=1.6u ai0=0.99 ai_pole_hz=200meg
-+ gzy=-2u czy=-2.5p gzo=1.6u czo=0.15p cy=40f
++ gzy=-2u czy=-2.5p czy_pole_hz=14meg gzo=1.6u czo=0.15p cy=40f
 + vn_white=12n vn_corner_hz=130k in_white=7p in_corner_hz=60k
 
 * port runs: currents into each port read from 0 v sources

@@ -8,7 +8,7 @@ vdd vdd 0 dc 1.8
 vss vss 0 dc 0
 vhalf half 0 dc 0.9
 .model conveyor ccii_model alpha0=0.993 alpha_pole_hz=150meg rx=12 lx=3.5u ai0=0.985 ai_pole_hz=80meg
-+ gzy=2u czy=0.7p gzo=3u czo=0.45p cy=0.35p
++ gzy=2u czy=0.7p czy_pole_hz=60meg gzo=3u czo=0.45p cy=0.35p
 
 * sign of the current reading on a 1 kohm resistor
 vref ref half dc 0 ac 1
