@@ -7,8 +7,9 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MODEL_BUILD ?= build/models
+JOBS ?= 6
 
-.PHONY: all deps filter test pytest signoff sim parents layout layout-png model
+.PHONY: all deps filter test pytest signoff sim parents layout layout-png model sweep spectrum
 
 all: filter
 
@@ -65,3 +66,20 @@ $(MODEL_BUILD)/%.osdi: models/%.va
 	@command -v openvaf >/dev/null || { echo "openvaf is not on PATH"; exit 1; }
 	@mkdir -p $(@D)
 	openvaf --target_cpu generic $< -o $@
+
+# records outside CI, on the model with the extracted conveyor. each writes its results
+# into doc/ and prints its summary, which the design notes record with the run.
+EXTRACTED_CELLS := build/records/cells.spice
+
+$(EXTRACTED_CELLS): layout
+	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+	signoff extract signoff/ccii.toml ccii
+	@mkdir -p $(@D)
+	printf '.include %s\n' $(abspath build/extracted/ccii.spice) $(abspath cells/buffer.spice) \
+		$(abspath cells/bias.spice) $(abspath cells/trimcap.spice) > $@
+
+sweep: deps model $(EXTRACTED_CELLS)
+	$(PYTHON) -m athryx.sweep $(EXTRACTED_CELLS) doc/sweep.csv --jobs $(JOBS)
+
+spectrum: deps model $(EXTRACTED_CELLS)
+	$(PYTHON) -m athryx.spectrum $(EXTRACTED_CELLS) doc/noise_spectrum.png

@@ -66,9 +66,12 @@ def search_control():
     return "\n".join(control)
 
 
-def search(corner, bench):
-    """Run the trim search and return the best code, every code's cutoff and response."""
-    text = bench_text("filter_ac", corner, control=search_control())
+def search(corner, bench, netlist=None, parents=None):
+    """Run the trim search and return the best code, every code's cutoff and response.
+
+    netlist and parents go to bench_text, so that the model filter can be searched too.
+    """
+    text = bench_text("filter_ac", corner, control=search_control(), netlist=netlist, parents=parents)
     run(corner, f"{bench}_search", text)
     response_by_code = responses({code: corner.folder / f"ac_code{code}.txt" for code in CODES})
     fc_by_code = cutoffs(response_by_code)

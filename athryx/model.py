@@ -159,14 +159,20 @@ def fitted(corner):
     return fit_folder(corner.folder)
 
 
-def fit_folder(folder):
-    """Every conveyor's and the buffer's parameters from the block benches' files in folder."""
+def fit_folder(folder, noise=True):
+    """Every conveyor's and the buffer's parameters from the block benches' files in folder.
+
+    Without noise the models stay silent, and ccii_noise need not have run.
+    """
     conveyors = {}
     for conveyor in fit.CONVEYORS:
-        conveyors[conveyor] = {**fit.ccii_parameters(folder, folder, conveyor),
-                               **fit.ccii_noise_parameters(folder, conveyor)}
+        conveyors[conveyor] = fit.ccii_parameters(folder, folder, conveyor)
+        if noise:
+            conveyors[conveyor].update(fit.ccii_noise_parameters(folder, conveyor))
     freq, loop = tian_file_pair(folder / "buffer_v.txt", folder / "buffer_i.txt")
     buffer = fit.buffer_parameters(folder, freq, loop)
+    if not noise:
+        return conveyors, buffer
     path = folder / "buffer_noise.txt"
     noise = read_wrdata(path)
     buffer["vn_white"], buffer["vn_corner_hz"] = fit.white_and_flicker(
@@ -185,6 +191,7 @@ def print_parameters(conveyors, buffer):
         figure(f"{conveyor}_zx_2mhz_ohm", zx)
         worst = max(worst, zx)
     figure("zx_2mhz_ohm", worst)
+    figure("lx_ratio_ccii1_ccii3", conveyors["ccii1"]["lx"] / conveyors["ccii3"]["lx"])
     for name, value in buffer.items():
         label, scale = PARAMETER_FIGURES[name]
         figure(f"buffer_{label}", float(_value(value)) * scale)
