@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MODEL_BUILD ?= build/models
 
-.PHONY: all deps filter test pytest signoff sim parents layout layout-png model
+.PHONY: all deps filter test pytest signoff sim datasheet parents layout layout-png model
 
 all: filter
 
@@ -39,6 +39,12 @@ signoff: deps layout model
 # one bench at one corner while designing
 sim: deps model
 	signoff sim signoff/athryx.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# the datasheet's record, outside ci: make datasheet LABEL=D1
+datasheet: deps layout model
+	@test -n "$(LABEL)" || { echo "name the record: make datasheet LABEL=D1"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+	$(PYTHON) -m athryx.datasheet record $(LABEL)
 
 # the edited parents that loops.sp and kick.sp include, after a change in cells/
 parents:

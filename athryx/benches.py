@@ -27,6 +27,9 @@ SUPPLY_STEP_VOLTS = 0.05
 SUPPLY_STEP_SECONDS = 4e-6
 KICK_STOP_SECONDS = 7e-6
 RING_CORNER_HZ = 20e6
+# the deck writes the noise totals only, and the datasheet plots the density too
+NOISE_SPECTRUM = "setplot previous\nwrdata filter_noise_spectrum.txt onoise_spectrum"
+PSRR_POINTS = {"1k": 1e3, "100k": 100e3, "1m": 1e6, "10m": 10e6}
 
 
 def figure(name, value):
@@ -95,7 +98,8 @@ def filter_ac(corner):
 
 def filter_noise(corner):
     best, _, _ = search(corner, "filter_noise")
-    (path,) = run(corner, "filter_noise", bench_text("filter_noise", corner, code=best))
+    text = bench_text("filter_noise", corner, code=best, after=NOISE_SPECTRUM)
+    path, _ = run(corner, "filter_noise", text)
     totals = read_wrdata(path)
     total = vector(totals, "onoise_total", path)[0]
     figure("best_code", best)
@@ -174,6 +178,31 @@ def filter_overload(corner):
     overload = tone_at_out(corner, "filter_overload", 0.22)
     figure("overload_out_vpp", 2 * overload[0])
     figure("thd_overload_db", measure.thd_db(overload))
+
+
+def filter_psrr(corner):
+    """Gain from a ripple on VDD to OUT, with IN and VCM quiet, at the best trim code."""
+    best, _, _ = search(corner, "filter_psrr")
+    (path,) = run(corner, "filter_psrr", bench_text("filter_psrr", corner, code=best))
+    data = read_wrdata(path)
+    freq = vector(data, "frequency", path)
+    rejection = vector(data, "v(out)", path) / vector(data, "v(vdd)", path)
+    figure("best_code", best)
+    for label, frequency in PSRR_POINTS.items():
+        figure(f"psrr_{label}_db", measure.gain_db(freq, rejection, frequency))
+    worst_hz, worst_db = measure.largest_gain(freq, rejection)
+    figure("psrr_worst_db", worst_db)
+    figure("psrr_worst_mhz", worst_hz / 1e6)
+
+
+def filter_offset(corner):
+    """V(OUT) - V(IN) at the operating point with IN at VCM through its 1 kohm.
+
+    The capacitor banks carry no dc current, so the nominal code stands for every code.
+    """
+    (path,) = run(corner, "filter_offset", bench_text("filter_offset", corner, code=NOMINAL_CODE))
+    data = read_wrdata(path)
+    figure("offset_mv", 1e3 * measure.dc_offset(vector(data, "v(out)", path), vector(data, "v(in)", path)))
 
 
 def func(corner):
@@ -285,6 +314,8 @@ BENCHES = {
     "filter_noise": filter_noise,
     "filter_thd": filter_thd,
     "filter_overload": filter_overload,
+    "filter_psrr": filter_psrr,
+    "filter_offset": filter_offset,
     "func": func,
     "loops": loops,
     "kick": kick,

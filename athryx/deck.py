@@ -178,7 +178,7 @@ def probe_path(probe):
     return prefix + "feedback_probe", f"v.{prefix}vprobe", f"i.{prefix}iprobe"
 
 
-def bench_text(bench, corner, code=None, params=None, netlist=None, parents=None, control=None):
+def bench_text(bench, corner, code=None, params=None, netlist=None, parents=None, control=None, after=None):
     """The deck benches/BENCH.sp made ready to run at a corner, as text.
 
     The deck's .lib line gives way to an include of corner.header (models,
@@ -201,6 +201,7 @@ def bench_text(bench, corner, code=None, params=None, netlist=None, parents=None
     control    text that replaces everything between .control and .endc; None keeps the
                deck's own. It should begin with CONTROL_SETTINGS, since the deck's settings
                go with its block.
+    after      control lines added at the end of the block, after the deck's own or control
     """
     path = BENCHES / f"{bench}.sp"
     if not path.is_file():
@@ -228,6 +229,8 @@ def bench_text(bench, corner, code=None, params=None, netlist=None, parents=None
             continue
         if first == ".endc":
             in_control = False
+            if after is not None:
+                text.append(after.strip("\n"))
         elif in_control:
             if control is None:
                 text.append(line)

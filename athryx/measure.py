@@ -303,3 +303,33 @@ def largest_deviation(time, signal, start, stop):
     baseline = np.mean(samples[grid < start])
     after = np.concatenate([samples[grid >= start], _record_points(time, signal, start, stop)])
     return float(np.max(np.abs(after - baseline)))
+
+
+def largest_gain(freq, response):
+    """Frequency and gain in dB of the largest |response| over the sweep."""
+    freq, response = _checked(freq, response)
+    level = 20 * np.log10(np.abs(response))
+    index = int(np.argmax(level))
+    return float(freq[index]), float(level[index])
+
+
+def dc_offset(output, reference):
+    """output - reference at one operating point."""
+    values = [np.asarray(vector, dtype=float).ravel() for vector in (output, reference)]
+    if any(value.size != 1 for value in values):
+        raise MeasureError("an operating point holds exactly one value of each node")
+    if not all(np.isfinite(value[0]) for value in values):
+        raise MeasureError("an operating-point value is not finite")
+    return float(values[0][0] - values[1][0])
+
+
+def class_a_limit_vpp(standing, signal_per_volt):
+    """Output swing, peak to peak, at which a stage's signal current reaches its standing current.
+
+    signal_per_volt is the stage's peak signal current for 1 V of peak output.
+    """
+    if not standing > 0:
+        raise MeasureError("the standing current must be positive")
+    if not signal_per_volt > 0 or not np.isfinite(signal_per_volt):
+        raise MeasureError("the stage carries no signal current")
+    return 2 * standing / signal_per_volt

@@ -1,0 +1,118 @@
+"""THD against output amplitude at 200 kHz, and the class-A limit: python3 -m athryx.distortion.
+
+Each amplitude runs filter_thd.sp at the best trim code with its tone set from that code's
+gain. The class-A limit comes from filter_ac.sp at the same code: an operating point for
+each stage's standing current and an ac point at the tone for its signal current.
+"""
+
+import sys
+
+import numpy as np
+
+from . import measure
+from .benches import TONE_HZ, figure, search
+from .deck import CONTROL_SETTINGS, Corner, bench_text, run
+from .spicedata import read_wrdata, vector
+
+OUT_VPP = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
+
+# a conveyor's x and z sinks carry 11.2 times its ibb at tt (benches/ccii_zx.sp)
+STACK_PER_IBB = 11.2
+
+# each conveyor's x resistor as (instance, the node on either side)
+RESISTORS = {
+    "ccii1": ("xdut.xintegrator1.xr", "v(xdut.xintegrator1.x)", "v(vcm)"),
+    "ccii2": ("xdut.xintegrator2.xr", "v(xdut.xintegrator2.x)", "v(vcm)"),
+    "ccii3": ("xdut.xinvamp.xr", "v(out)", "v(xdut.xinvamp.x)"),
+    "sample": ("xsample_resistor", "v(out)", "v(sample)"),
+}
+BIAS_OUTPUTS = {"ccii1": "xkb1", "ccii2": "xkb2", "ccii3": "xkb3"}
+BUFFER_SOURCE = "@m.xdut.xbuffer.xm10.msky130_fd_pr__pfet_01v8_lvt[id]"
+
+
+def label(vpp):
+    return f"{round(vpp * 1000)}mvpp"
+
+
+def class_a_control():
+    """Resistances and standing currents at the operating point, then node voltages at the tone."""
+    lines = [CONTROL_SETTINGS, "op"]
+    for name, (instance, _, _) in RESISTORS.items():
+        lines.append(f"let r_{name} = @r.{instance}.rbody[resistance] + @r.{instance}.rhead[resistance]")
+    for name, device in BIAS_OUTPUTS.items():
+        lines.append(f"let ibb_{name} = abs(@m.xdut.xbias.{device}.msky130_fd_pr__pfet_01v8_lvt[id])")
+    lines.append(f"let i_buffer = abs({BUFFER_SOURCE})")
+    names = [f"r_{name}" for name in RESISTORS] + [f"ibb_{name}" for name in BIAS_OUTPUTS] + ["i_buffer"]
+    lines.append("wrdata class_a_op.txt " + " ".join(names))
+    nodes = sorted({node for _, *pair in RESISTORS.values() for node in pair})
+    lines += [f"ac lin 1 {TONE_HZ:g} {TONE_HZ:g}", "wrdata class_a_ac.txt " + " ".join(nodes)]
+    return "\n".join(lines)
+
+
+def stage_currents(point, tone):
+    """Standing current and peak signal current per volt of peak output, for each stage.
+
+    point holds the operating-point vectors, tone the complex node voltages at the tone.
+    The buffer's output source carries R3's current and the ADC network's.
+    """
+    def through(name):
+        _, high, low = RESISTORS[name]
+        return (tone[high] - tone[low]) / point[f"r_{name}"]
+
+    out = abs(tone["v(out)"])
+    if not out > 0:
+        raise measure.MeasureError("OUT does not move at the tone")
+    stages = {name: (STACK_PER_IBB * point[f"ibb_{name}"], abs(through(name)) / out)
+              for name in BIAS_OUTPUTS}
+    stages["buffer"] = (point["i_buffer"], abs(through("ccii3") + through("sample")) / out)
+    return stages
+
+
+def class_a(corner, best):
+    text = bench_text("filter_ac", corner, code=best, control=class_a_control())
+    op_path, ac_path = run(corner, "class_a", text)
+    op_data, ac_data = read_wrdata(op_path), read_wrdata(ac_path)
+    point = {name: float(vector(op_data, name, op_path)[0]) for name in op_data if name != "scale"}
+    tone = {name: complex(vector(ac_data, name, ac_path)[0]) for name in ac_data
+            if name not in ("scale", "frequency")}
+    limits = {}
+    for stage, (standing, signal) in stage_currents(point, tone).items():
+        limits[stage] = measure.class_a_limit_vpp(standing, signal)
+        figure(f"standing_{stage}_ua", standing * 1e6)
+        figure(f"signal_{stage}_ua_per_v", signal * 1e6)
+        figure(f"class_a_{stage}_vpp", limits[stage])
+    stage = min(limits, key=limits.get)
+    figure("class_a_vpp", limits[stage])
+    print(f"class-A limit set by {stage}")
+    return limits[stage]
+
+
+def thd_amplitude(corner):
+    best, _, response_by_code = search(corner, "thd_amplitude")
+    freq, response = response_by_code[best]
+    gain = abs(measure.at_frequency(freq, response, TONE_HZ))
+    figure("best_code", best)
+    class_a(corner, best)
+    for vpp in OUT_VPP:
+        name = f"thd_{label(vpp)}"
+        text = bench_text("filter_thd", corner, code=best, params={"tone": vpp / 2 / gain})
+        (path,) = run(corner, name, text, outputs=["filter_thd.txt"])
+        data = read_wrdata(path)
+        amplitudes = measure.harmonics(vector(data, "time", path), vector(data, "v(out)", path),
+                                       TONE_HZ, count=5, periods=4)
+        figure(f"out_{label(vpp)}_vpp", 2 * amplitudes[0])
+        figure(f"{name}_db", measure.thd_db(amplitudes))
+        for order in range(2, 6):
+            figure(f"hd{order}_{label(vpp)}_db", 20 * np.log10(amplitudes[order - 1] / amplitudes[0]))
+
+
+def main(arguments):
+    if arguments:
+        print("usage: python3 -m athryx.distortion", file=sys.stderr)
+        return 2
+    thd_amplitude(Corner("thd_amplitude"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
