@@ -35,6 +35,7 @@ FIGURES = DOC / "datasheet_figures.csv"
 TABLE = DOC / "datasheet_table.rst"
 WORKERS = 4
 SAMPLES = 30
+FIGURE_COLUMNS = ["bench", "figure", "where", "value", "source", "run"]
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 # one signoff sim each, longest first; each runs its corners or samples one after another
@@ -49,27 +50,32 @@ JOBS = (
 
 # figures of the record that no row of the configuration judges: figure, parameter, conditions, unit
 RECORD_ROWS = [
-    ("filter_psrr.psrr_1k_db", "supply rejection", "VDD to OUT at 1 kHz, IN quiet, best trim code", "dB"),
-    ("filter_psrr.psrr_100k_db", "supply rejection", "VDD to OUT at 100 kHz", "dB"),
-    ("filter_psrr.psrr_1m_db", "supply rejection", "VDD to OUT at 1 MHz", "dB"),
-    ("filter_psrr.psrr_10m_db", "supply rejection", "VDD to OUT at 10 MHz", "dB"),
+    ("filter_psrr.psrr_1k_db", "supply rejection at 1 kHz", "VDD to OUT, IN quiet, best trim code", "dB"),
+    ("filter_psrr.psrr_100k_db", "supply rejection at 100 kHz", "VDD to OUT, IN quiet, best trim code", "dB"),
+    ("filter_psrr.psrr_1m_db", "supply rejection at 1 MHz", "VDD to OUT, IN quiet, best trim code", "dB"),
+    ("filter_psrr.psrr_10m_db", "supply rejection at 10 MHz", "VDD to OUT, IN quiet, best trim code", "dB"),
     ("filter_psrr.psrr_worst_db", "supply rejection, worst", "largest gain VDD to OUT, 1 kHz to 100 MHz", "dB"),
     ("filter_psrr.psrr_worst_mhz", "frequency of the worst supply rejection", "1 kHz to 100 MHz", "MHz"),
     ("filter_offset.offset_mv", "output offset", "V(OUT) - V(IN), IN at VCM through 1 kohm, 30 mismatch samples at tt",
      "mV"),
     ("thd_amplitude.class_a_vpp", "class-A output swing",
-     "swing at OUT where the first stage's signal current at 200 kHz reaches its standing current, tt", "Vpp"),
+     "least swing at OUT at which a stage's peak signal current at 200 kHz equals its standing current, tt",
+     "Vpp"),
 ] + [
-    (f"thd_amplitude.thd_{amplitude_label(vpp)}_db", "THD", f"{vpp:g} Vpp at OUT, 200 kHz, best trim code, tt", "dB")
+    (f"thd_amplitude.thd_{amplitude_label(vpp)}_db", f"THD at {vpp:g} Vpp", "200 kHz at OUT, best trim code, tt",
+     "dB")
     for vpp in OUT_VPP
 ]
+
+# record figures taken at a row's own conditions, which take that row's limit
+ROW_LIMITS = {"thd_amplitude.thd_400mvpp_db": "thd"}
 
 CAPTIONS = {
     "response_codes": "Athryx response at every trim code, tt",
     "response_corners": "Athryx response at the best trim code over the corners",
     "noise_density": "Athryx output noise density, transistors at tt",
     "thd_amplitude": "Athryx THD at 200 kHz against output swing, tt",
-    "zx": "Conveyor X-port impedance, tt",
+    "zx": "Conveyor X-port impedance with no dc current at X, tt",
     "psrr": "Athryx supply rejection, VDD to OUT",
     "offset": "Athryx output offset over 30 mismatch samples, tt",
 }
@@ -151,7 +157,7 @@ def write_figures(rows, header):
     with FIGURES.open("w", newline="") as handle:
         handle.write(header + "\n")
         writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["bench", "figure", "where", "value", "source", "run"])
+        writer.writerow(FIGURE_COLUMNS)
         for bench, name, where, value, source, label in rows:
             writer.writerow([bench, name, where, f"{value:.6g}", source, label])
 
@@ -160,19 +166,19 @@ def read_figures(path=FIGURES):
     """The record's figures as {bench.figure: [(where, value, source, run)]}."""
     if not Path(path).is_file():
         raise DatasheetError(f"{path} is missing: run python3 -m athryx.datasheet record first")
-    figures = {}
     with open(path, newline="") as handle:
-        lines = [line for line in handle if not line.startswith("#")]
-    for record in csv.DictReader(lines):
+        lines = list(csv.reader(line for line in handle if not line.startswith("#")))
+    if not lines or lines[0] != FIGURE_COLUMNS:
+        raise DatasheetError(f"{path}: the header is not {','.join(FIGURE_COLUMNS)}")
+    figures = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(FIGURE_COLUMNS) or not all(line):
+            raise DatasheetError(f"{path}: line {number} does not hold {len(FIGURE_COLUMNS)} fields: {line}")
+        bench, name, where, value, source, run = line
         try:
-            value = float(record["value"])
-            key = f"{record['bench']}.{record['figure']}"
-            entry = (record["where"], value, record["source"], record["run"])
-        except (TypeError, ValueError, KeyError) as error:
-            raise DatasheetError(f"{path}: unreadable line {record}") from error
-        if None in entry or not record["source"]:
-            raise DatasheetError(f"{path}: short line {record}")
-        figures.setdefault(key, []).append(entry)
+            figures.setdefault(f"{bench}.{name}", []).append((where, float(value), source, run))
+        except ValueError as error:
+            raise DatasheetError(f"{path}: unreadable value on line {number}: {line}") from error
     return figures
 
 
@@ -299,14 +305,14 @@ def plot_thd(figures):
 def plot_zx():
     folder = run_folders("ccii_zx")["tt"]
     plt, figure, axes = new_axes()
-    for conveyor in ("ccii1", "ccii2", "ccii3"):
+    for conveyor, style in (("ccii1", "-"), ("ccii2", "-"), ("ccii3", "--")):
         path = folder / f"zx_{conveyor}_zero.txt"
         data = read_wrdata(path)
         names = [name for name in data if name not in ("scale", "frequency")]
         if len(names) != 2:
             raise DatasheetError(f"{path}: expected v(X) and the lone R's node, found {names}")
         zx = measure.x_impedance(data[names[0]], data[names[1]])
-        axes.loglog(data["frequency"], np.abs(zx), linewidth=1, label=conveyor)
+        axes.loglog(data["frequency"], np.abs(zx), style, linewidth=1, label=conveyor)
     axes.axvline(2e6, color="gray", linewidth=0.5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|Zx| (ohm)")
@@ -408,7 +414,9 @@ def signoff_lines(label, folders, config=CONFIG):
 
 
 def record_lines(figures, config=CONFIG):
-    judged = {row["figure"]: row for row in results.rows_of(config)[0] if not row.get("samples")}
+    rows = [row for row in results.rows_of(config)[0] if not row.get("samples") and not row.get("stretch")]
+    judged = {row["figure"]: row for row in rows}
+    named = {row["name"]: row for row in rows}
     lines = []
     for name, parameter, conditions, unit in RECORD_ROWS:
         entries = figures.get(name)
@@ -418,8 +426,14 @@ def record_lines(figures, config=CONFIG):
         sources = "; ".join(sorted({entry[2] for entry in entries}))
         runs = ", ".join(sorted({entry[3] for entry in entries}))
         lines.append([parameter, conditions, number(low), number(typical), number(high), unit,
-                      limit_of(judged.get(name)), sources, runs])
+                      limit_of(judged.get(name) or named.get(ROW_LIMITS.get(name))), sources, runs])
     return lines
+
+
+def rst_text(cell):
+    """A cell's text with the characters that reStructuredText reads as markup escaped."""
+    text = re.sub(r"([\\|*`])", r"\\\1", str(cell).replace("\n", " "))
+    return text or "--"
 
 
 def rst_table(command, lines):
@@ -427,7 +441,7 @@ def rst_table(command, lines):
     text = [f".. generated by {command}, do not edit", "", ".. list-table:: Electrical characteristics",
             "   :header-rows: 1", ""]
     for line in [head] + lines:
-        cells = [str(cell).replace("\n", " ") or "--" for cell in line]
+        cells = [rst_text(cell) for cell in line]
         text.append(f"   * - {cells[0]}")
         text += [f"     - {cell}" for cell in cells[1:]]
     return "\n".join(text) + "\n"

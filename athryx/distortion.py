@@ -87,6 +87,15 @@ def class_a(corner, best):
     return limits[stage]
 
 
+def swing_point(time, signal):
+    """Swing in Vpp, THD and HD2 to HD5 in dB of a 200 kHz tone over its last four periods."""
+    amplitudes = measure.harmonics(time, signal, TONE_HZ, count=5, periods=4)
+    if not amplitudes[0] > 0:
+        raise measure.MeasureError("no tone at the fundamental")
+    orders = [20 * np.log10(amplitude / amplitudes[0]) for amplitude in amplitudes[1:]]
+    return 2 * amplitudes[0], measure.thd_db(amplitudes), orders
+
+
 def thd_amplitude(corner):
     best, _, response_by_code = search(corner, "thd_amplitude")
     freq, response = response_by_code[best]
@@ -98,12 +107,11 @@ def thd_amplitude(corner):
         text = bench_text("filter_thd", corner, code=best, params={"tone": vpp / 2 / gain})
         (path,) = run(corner, name, text, outputs=["filter_thd.txt"])
         data = read_wrdata(path)
-        amplitudes = measure.harmonics(vector(data, "time", path), vector(data, "v(out)", path),
-                                       TONE_HZ, count=5, periods=4)
-        figure(f"out_{label(vpp)}_vpp", 2 * amplitudes[0])
-        figure(f"{name}_db", measure.thd_db(amplitudes))
-        for order in range(2, 6):
-            figure(f"hd{order}_{label(vpp)}_db", 20 * np.log10(amplitudes[order - 1] / amplitudes[0]))
+        swing, thd, orders = swing_point(vector(data, "time", path), vector(data, "v(out)", path))
+        figure(f"out_{label(vpp)}_vpp", swing)
+        figure(f"{name}_db", thd)
+        for order, level in enumerate(orders, start=2):
+            figure(f"hd{order}_{label(vpp)}_db", level)
 
 
 def main(arguments):

@@ -5,12 +5,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from athryx import measure, post
+from athryx import distortion, measure, post
 from athryx.benches import _device_totals, tian_file_pair
 from athryx.deck import SimulationError, parent_cells
 from athryx.spicedata import DataError, read_wrdata
 
-CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def simulate(case, tmp_path):
@@ -408,3 +409,105 @@ def test_kick_goes_into_a_net_of_the_filter():
     assert "ikick VSS n1 dc 0" in filter_part[:filter_part.lower().index(".ends")]
     with pytest.raises(SimulationError):
         parent_cells(kick="ikick VSS n9 dc 0")
+
+
+# supply rejection
+
+def test_supply_gain_of_a_known_resonance(tmp_path):
+    folder = simulate("supply.sp", tmp_path)
+    data = read_wrdata(folder / "psrr.txt")
+    freq, gain = data["frequency"], data["v(out)"] / data["v(vdd)"]
+    inductor, capacitor = 10e-6, 2.533029591e-9
+    for target in (1e3, 100e3, 1e6, 10e6):
+        omega = 2 * np.pi * target
+        exact = 100 / abs(1000 + 1j * omega * inductor + 1 / (1j * omega * capacitor))
+        assert measure.gain_db(freq, gain, target) == pytest.approx(20 * np.log10(exact), abs=0.01)
+    worst_hz, worst_db = measure.largest_gain(freq, gain)
+    assert worst_hz == pytest.approx(1e6, rel=1e-6)
+    assert worst_db == pytest.approx(-20.0, abs=0.01)
+
+
+def test_largest_gain_takes_the_peak_wherever_it_lies():
+    freq = np.logspace(3, 8, 251)
+    falling = 1 / (1 + 1j * freq / 1e5)
+    assert measure.largest_gain(freq, falling) == (pytest.approx(1e3), pytest.approx(0.0, abs=0.01))
+    rising = 0.1 * (1j * freq / 1e7) / (1 + 1j * freq / 1e7)
+    worst_hz, worst_db = measure.largest_gain(freq, rising)
+    assert worst_hz == pytest.approx(1e8)
+    assert worst_db == pytest.approx(-20 - 10 * np.log10(1.01), abs=0.01)
+    broken = falling.copy()
+    broken[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.largest_gain(freq, broken)
+
+
+def test_psrr_deck_rings_the_supply_only():
+    lines = (ROOT / "benches" / "filter_psrr.sp").read_text().lower().splitlines()
+    sources = {line.split()[0]: line for line in lines if line.startswith("v")}
+    assert "ac 1" in sources["vsupply"]
+    assert all(" ac" not in line for name, line in sources.items() if name != "vsupply")
+    assert any(line.startswith("wrdata filter_psrr.txt v(out) v(vdd)") for line in lines)
+
+
+# output offset
+
+def test_offset_of_a_known_follower(tmp_path):
+    folder = simulate("offset.sp", tmp_path)
+    for name, expected in (("offset.txt", 3e-3), ("offset_negative.txt", -2.5e-3)):
+        data = read_wrdata(folder / name)
+        assert measure.dc_offset(data["v(out)"], data["v(in)"]) == pytest.approx(expected, abs=1e-9)
+
+
+def test_offset_needs_one_operating_point(tmp_path):
+    folder = simulate("offset.sp", tmp_path)
+    data = read_wrdata(folder / "offset_sweep.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.dc_offset(data["v(out)"], data["v(in)"])
+    with pytest.raises(measure.MeasureError):
+        measure.dc_offset([np.nan], [0.9])
+    with pytest.raises(DataError):
+        read_wrdata(folder / "missing.txt")
+
+
+# distortion against swing
+
+def test_swing_point_of_a_square_law():
+    """out = A sin + k (A sin)^2 has a second harmonic of k A^2 / 2, so HD2 = 20 log(k A / 2)."""
+    time = np.linspace(0, 25e-6, 25001)
+    k = 0.05
+    found = []
+    for amplitude in (0.05, 0.1, 0.2, 0.4):
+        tone = amplitude * np.sin(2 * np.pi * 200e3 * time)
+        swing, thd, orders = distortion.swing_point(time, 0.9 + tone + k * tone**2)
+        assert swing == pytest.approx(2 * amplitude, rel=1e-4)
+        assert orders[0] == pytest.approx(20 * np.log10(k * amplitude / 2), abs=0.01)
+        assert thd == pytest.approx(orders[0], abs=0.01)
+        assert max(orders[1:]) < orders[0] - 60
+        found.append(thd)
+    assert np.diff(found) == pytest.approx([6.02] * 3, abs=0.02)
+
+
+def test_swing_point_needs_four_periods():
+    time = np.linspace(0, 15e-6, 15001)
+    with pytest.raises(measure.MeasureError):
+        distortion.swing_point(time, 0.1 * np.sin(2 * np.pi * 200e3 * time))
+
+
+def test_class_a_limit_from_known_currents():
+    point = {"r_ccii1": 2000.0, "r_ccii2": 1000.0, "r_ccii3": 2500.0, "r_sample": 100.0,
+             "ibb_ccii1": 10e-6, "ibb_ccii2": 15e-6, "ibb_ccii3": 10e-6, "i_buffer": 125e-6}
+    tone = {"v(out)": 0.5 + 0j, "v(vcm)": 0j, "v(sample)": 0.49 + 0j,
+            "v(xdut.xintegrator1.x)": 0.5 + 0j, "v(xdut.xintegrator2.x)": 0.3 + 0.4j,
+            "v(xdut.xinvamp.x)": 0j}
+    stages = distortion.stage_currents(point, tone)
+    assert stages["ccii1"] == (pytest.approx(112e-6), pytest.approx(500e-6))
+    assert stages["ccii2"] == (pytest.approx(168e-6), pytest.approx(1e-3))
+    assert stages["ccii3"] == (pytest.approx(112e-6), pytest.approx(400e-6))
+    assert stages["buffer"] == (pytest.approx(125e-6), pytest.approx(600e-6))
+    limits = {name: measure.class_a_limit_vpp(*currents) for name, currents in stages.items()}
+    assert limits["ccii2"] == pytest.approx(0.336)
+    assert min(limits, key=limits.get) == "ccii2"
+    with pytest.raises(measure.MeasureError):
+        measure.class_a_limit_vpp(112e-6, 0.0)
+    with pytest.raises(measure.MeasureError):
+        distortion.stage_currents(point, dict(tone, **{"v(out)": 0j}))

@@ -159,6 +159,11 @@ Two commands do all the set-up and the work on a fresh machine:
 | `make layout` | draws the conveyor with Magic from `layout/ccii.tcl` into `build/layout/ccii.gds` |
 | `make parents` | writes benches/parents_loops.spice and benches/parents_kick.spice again from cells/ |
 | `make layout-png` | draws the built conveyor to `doc/ccii_layout.png` with KLayout |
+| `make datasheet LABEL=D1` | the datasheet's record, outside CI: its benches with `signoff sim`, four at once, then `doc/datasheet_figures.csv` and the curves in doc/ |
+
+The datasheet's table is written by `python3 -m athryx.datasheet table RUN_LABEL [SPEC_FOLDER ...]`
+into doc/datasheet_table.rst, from the rows of signoff/athryx.toml with the values of a signoff
+run (build/signoff/athryx/spec unless folders are named) and from the record's figures.
 
 `make sim BENCH=filter_noise CORNER=ss_hot` runs one bench at one corner, without mismatch
 samples, while designing. `.ci/run` installs what CI needs and calls `make test`.
