@@ -344,3 +344,56 @@ Passband gain over mismatch
   it. Closing that needs M6 and M8 matched better, against first-node capacitance and
   noise; it stands in the pending list.
 
+
+Model
+-----
+
+The conveyor's model (models/ccii.va) and the buffer's (models/buffer.va) are fitted at
+each corner by the model bench from the block benches that it runs on the same netlist as
+the filter, the conveyor extracted: ccii_zx for Rx and Lx, ccii_ac for alpha_v, Ai, Yzy,
+Yzo and Cy, ccii_noise for the noise sources, and buffer_ac for the buffer. Each conveyor
+is fitted at its own bias outputs and resistor. Figures below come from single runs of the
+model bench (`signoff sim ... model --corner C`) on the circuits of run G2, which gives
+the same figures.
+
+- The first model had Yzy = Gzy + s Czy, as planned. Its cutoff read 1.6% low at tt and
+  2.5% low at ss_hot against the transistors, and its response 2.9 dB (tt) and 4.2 dB
+  (ss_hot) low at 10 MHz. Replacing one model at a time in the transistor filter put the
+  whole error on CCII1 and CCII2, the two conveyors whose Y carries signal, and none on
+  CCII3. The port bench showed why: Cc's current (Czy near -2.8 pF, negative because Z
+  sources it) reaches Z only as far as the follower loop supplies it through M6, so Yzy
+  turns with a pole near 14 MHz at tt (10 MHz at ss_hot). At 2 MHz its real part is
+  already -6.5 uS against -1.7 uS at 100 kHz, and it cancels most of alpha_v's phase lag in
+  each integrator. Fitting the plain form over a narrower band moved the cutoff error by
+  1% and the passband gain by 0.16 dB, so the form itself was changed: Yzy = Gzy + s Czy /
+  (1 + s / w_zy). The cutoff error is now 0.37% at tt and 0.91% at ss_hot, and the
+  response agrees within 0.64 dB from 100 kHz to 10 MHz.
+- OpenVAF compiled early versions of the conveyor model without an error but with terms
+  missing: after small edits (2 rx for rx, a doubled cy) it dropped the mirror's ddt, the
+  input's 1/f noise and the reactive Jacobian entries of Czo, found by reading the
+  compiled descriptor. It happened while a noise source shared the Z branch with ddt
+  terms. Each noise source now drives a one-ohm internal node of its own that is added
+  into the equations, and the X port is built from current contributions only. Every term
+  has a pytest deck (tests/test_model.py) that checks it against its equation with
+  unequal values. 27 single-term mutations of the source (a factor of 2, a swapped sign, a
+  current returned to ground) were each caught by the test of that term alone, in one
+  scratch run whose script was not kept; after the Czy pole was added, five more (Czy,
+  its pole, Czo, Ai, Cy) were each caught by their own tests.
+- The buffer's loop gain (buffer_ac, with the filter's R3 and ADC load) is fitted with two
+  poles. Its open-loop output resistance at dc is several kohm, but inside the loop's band
+  the Miller follower's output falls to about 0.47 kohm, so rout is taken from the
+  closed-loop output impedance times the loop gain between 1 and 10 MHz. With the dc value
+  the model's load pole at the ADC's 2 pF fell near 40 MHz and the closed loop read 4.4%
+  off at 10 MHz; with 0.47 kohm it is 0.1% off at 2 MHz and 1.2% at 10 MHz (both against
+  the loop gain's own closed loop at tt, computed from the buffer_ac files).
+- ccii_noise at ss_hot gave a Z current noise below the share that the X voltage noise
+  brings through R above 6 MHz (Ai turns and the X stack's own noise correlates there), and
+  the noise fit stopped. The fit uses 1 kHz to 1 MHz, where the two are apart at every
+  corner.
+- The planted bias fault (CCII1's IBA copy at one unit) raises CCII1's fitted Lx by 1.65
+  times, from 1.08 to 2.50 uH over the clean corners to 1.81 to 4.11 uH, while
+  model_cutoff stays met (0.2 to 1.6%), as the review expected of a model refitted from
+  the faulty netlist. The row on CCII1's Lx, bounded by the clean spread widened by a
+  quarter, fails at ss_hot. The ratio of CCII1's Lx to CCII3's, which the project row
+  model_lx_match holds within 5% of 1 (it is 1.000 to 0.1% at every clean corner), reads
+  1.65 at every corner of the fault run from the printed Lx; no fault entry runs that row.

@@ -117,11 +117,12 @@ The conveyor is drawn (layout/ccii.tcl) and every row of signoff/athryx.toml and
 signoff/crossings.toml simulates it as extracted from its layout, capacitance only, with
 the buffer, bias and trim bank as schematics; the source column reads each worst run's
 netlist, since signoff labels every value of a configuration of kind models "schematic"
-(a tool item in signoff/pending). signoff/ccii_devices.toml judges device-level rows on
-the conveyor's schematic, because the extracted netlist renumbers devices. The model row
-has no model to run yet. A row that is not met, and every part of the specification that
-is not built yet, stands in signoff/pending with its reason, and `make test` prints that
-list after the verdicts. The design failures met on the way, each with its cause and fix,
+(a tool item in signoff/pending). The model rows (model_cutoff and the rows named model_)
+compare the Verilog-A model, fitted from the extracted conveyor's block benches, with the
+transistors. signoff/ccii_devices.toml judges device-level rows on the conveyor's
+schematic, because the extracted netlist renumbers devices. A row that is not met, and
+every part of the specification that is not built yet, stands in signoff/pending with its
+reason, and `make test` prints that list after the verdicts. The design failures met on the way, each with its cause and fix,
 are in the Design notes, and the reviews with the bench or run that covers each finding
 are in the Design review (both under doc/).
 
@@ -141,9 +142,10 @@ mismatch samples), about 80 s each while the others run; func, kick and filter_n
 
 ## Tools
 
-The project needs ngspice (45 is used here), the kit under `$PDK_ROOT` (sky130A), Python 3.11
-with numpy, scipy, pytest and matplotlib, GNU make, and `signoff`, the sign-off command of
-this machine. `signoff run signoff/athryx.toml` simulates every bench of the configuration at
+The project needs ngspice (45 is used here), OpenVAF (the OpenVAF-reloaded build, as
+`openvaf`) for the models, Magic for the layout, the kit under `$PDK_ROOT` (sky130A), Python
+3.11 with numpy, scipy, pytest and matplotlib, GNU make, and `signoff`, the sign-off command
+of this machine. `signoff run signoff/athryx.toml` simulates every bench of the configuration at
 every corner and holds each figure to its limit. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, each with its reason.
@@ -157,6 +159,7 @@ Two commands do all the set-up and the work on a fresh machine:
 | `make filter` | installs the Python packages if missing, runs the trim search of the whole filter at tt, prints its figures and writes `build/response.png` |
 | `make test` | installs the Python packages if missing, runs the unit tests (`pytest`), then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws the conveyor with Magic from `layout/ccii.tcl` into `build/layout/ccii.gds` |
+| `make model` | compiles models/ccii.va and models/buffer.va with OpenVAF into `build/models/` |
 | `make parents` | writes benches/parents_loops.spice and benches/parents_kick.spice again from cells/ |
 | `make layout-png` | draws the built conveyor to `doc/ccii_layout.png` with KLayout |
 | `make datasheet LABEL=D1` | the datasheet's record, outside CI: its benches with `signoff sim`, four at once, then `doc/datasheet_figures.csv` and the curves in doc/ |
@@ -207,13 +210,54 @@ The best trim code comes from an AC at each of the eight codes in one ngspice ru
 (`alterparam code=N` and `reset`, which keep a mismatch sample), and the bench's own deck
 then runs at that code. filter_overload runs filter_thd.sp with a tone 10% larger.
 
+### Model
+
+The conveyor's model (models/ccii.va, module ccii_model) and the buffer's
+(models/buffer.va, module buffer_model) are Verilog-A, continuous-time only, with every
+pole an internal node with ddt. `make model` compiles both with OpenVAF into build/models/,
+and ngspice loads them with `osdi build/models/ccii.osdi` in .spiceinit or `pre_osdi` in a
+control block ahead of the circuit. Voltages are taken about mid-supply and currents flow
+into the port.
+
+| port | equation |
+|---|---|
+| X | V(X) = alpha_v(s) (V(Y) + vn) + Zx(s) I(X), Zx = rx + s lx, alpha_v = alpha0 / (1 + s / w_alpha) |
+| Z | I(Z) = Ai(s) I(X) + Yzy(s) V(Y) + Yzo(s) V(Z) + in, Ai = ai0 / (1 + s / w_ai), Yzy = gzy + s czy / (1 + s / w_zy), Yzo = gzo + s czo |
+| Y | I(Y) = s cy V(Y) |
+| buffer | open-loop gain gain0 with its first pole at ugf / gain0 and a second pole p2, output resistance rout, input noise vn |
+
+vn and in are white with a 1/f part above their corner frequency. The model bench
+(`python3 -m athryx.model`, bench model of signoff/athryx.toml) runs the block benches at
+the corner on the filter's own netlist (ccii_zx, the port bench ccii_ac and ccii_noise on
+each conveyor at its own bias and resistor, buffer_ac), fits every parameter
+(athryx/fit.py), runs the transistors' trim search, and then filter_ac.sp and
+filter_noise.sp at the transistors' best code on the transistors and on the model filter:
+the same decks with the three conveyors and the buffer replaced by the fitted models and
+the kit's resistors and banks kept. It prints every fitted parameter, fc_error_pct for
+model_cutoff, the gain at 100 kHz of both, the largest gain difference from 100 kHz to
+10 MHz and the integrated noise of both.
+
+Records too long for CI run on the model with the extracted conveyor, and their results
+are in the design notes with the run that made them:
+
+| command | what it does |
+|---|---|
+| `make sweep` | every trim code over process (tt, ss, ff, sf, fs), supply (1.62, 1.8, 1.98 V), temperature (-40, 27, 105 C) and the RC corners, the model fitted at each point; writes doc/sweep.csv |
+| `make spectrum` | output noise density from 10 Hz to 100 MHz of the model filter beside the transistors' at tt; writes doc/noise_spectrum.png |
+
+### No logic
+
+The IP has no logic. TRIM0 to TRIM2 are static pins that drive local inverters in each
+capacitor bank, so there is no logic bench, reset test, digital flow or logic fault.
+
 ## Layout
 
 | folder | contents |
 |---|---|
 | cells/ | the hand-written subcircuits, one cell a file |
 | benches/ | block and whole-filter benches (plain ngspice decks), and the generated parents of loops.sp and kick.sp |
-| athryx/ | the Python that runs the whole-filter decks at a corner, finds the best trim code and turns simulator output into figures |
+| athryx/ | the Python that runs the whole-filter decks at a corner, finds the best trim code, fits the model and turns simulator output into figures |
+| models/ | the Verilog-A models of the conveyor and the buffer |
 | layout/ | the Magic script that draws the conveyor from the kit's device generators, and the script of its picture |
 | tests/ | pytest on known RC networks in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
