@@ -234,17 +234,9 @@ def save(plt, figure, axes, name):
 
 
 def plot_response_codes():
-    folder = run_folders("filter_ac")["tt"]
-    response_by_code = responses({code: folder / f"ac_code{code}.txt" for code in CODES})
+    from .plot import draw_codes
     plt, figure, axes = new_axes()
-    for code, (freq, response) in response_by_code.items():
-        axes.semilogx(freq, 20 * np.log10(np.abs(response)), linewidth=1, label=f"code {code}")
-    axes.axhline(-3.0103, color="gray", linewidth=0.5)
-    axes.set_xlim(1e4, 1e8)
-    axes.set_ylim(-60, 5)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain IN to OUT (dB)")
-    axes.legend(fontsize=7, ncol=2)
+    draw_codes(axes, run_folders("filter_ac")["tt"])
     save(plt, figure, axes, "response_codes")
 
 

@@ -15,13 +15,9 @@ import numpy as np
 from .benches import CODES, responses
 
 
-def main(arguments):
-    if len(arguments) != 2:
-        print("usage: python3 -m athryx.plot RUN_FOLDER OUTPUT.png", file=sys.stderr)
-        return 2
-    folder, output = Path(arguments[0]), Path(arguments[1])
+def draw_codes(axes, folder):
+    """Gain of every trim code from the search files of a filter_ac run folder."""
     response_by_code = responses({code: folder / f"ac_code{code}.txt" for code in CODES})
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for code, (freq, response) in response_by_code.items():
         axes.semilogx(freq, 20 * np.log10(np.abs(response)), linewidth=1, label=f"code {code}")
     axes.axhline(-3.0103, color="gray", linewidth=0.5)
@@ -29,8 +25,17 @@ def main(arguments):
     axes.set_ylim(-60, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain IN to OUT (dB)")
-    axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: python3 -m athryx.plot RUN_FOLDER OUTPUT.png", file=sys.stderr)
+        return 2
+    folder, output = Path(arguments[0]), Path(arguments[1])
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    axes.grid(True, which="both", linewidth=0.3)
+    draw_codes(axes, folder)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)

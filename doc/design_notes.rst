@@ -397,3 +397,26 @@ the same figures.
   quarter, fails at ss_hot. The ratio of CCII1's Lx to CCII3's, which the project row
   model_lx_match holds within 5% of 1 (it is 1.000 to 0.1% at every clean corner), reads
   1.65 at every corner of the fault run from the printed Lx; no fault entry runs that row.
+
+Records on the model
+--------------------
+
+Record S1, `make sweep` (its command, `python3 -m athryx.sweep build/records/cells.spice
+doc/sweep.csv --jobs 3`, started 2026-12-25 17:16 UTC on commit b31ef6f, 28 min beside
+other runs): the model fitted at each of 135 points (tt, ss, ff, sf and fs; 1.62, 1.8
+and 1.98 V; -40, 27 and 105 C; typical, low and high RC) and its eight codes swept there.
+Every point's best code holds the cutoff within 1.88 to 2.12 MHz. The worst error is
++4.95% (2.099 MHz at sf, 1.62 V, 27 C, high RC), where code 0 gives 2.099 MHz and code 1
+1.892 MHz: the step between the two lowest codes is about 10% of the cutoff, so the error
+there can approach half of it. The points pick codes 0 (30 points), 1 (15), 2 (4),
+3 (41), 6 (15) and 7 (30), and none picks 4 or 5. The error spreads with a standard
+deviation of 2.7% over the grid. The table is doc/sweep.csv.
+
+Record N1, `make spectrum` (its command, `python3 -m athryx.spectrum
+build/records/cells.spice doc/noise_spectrum.png`, 2026-12-25 17:44 UTC on commit b9ce5f4,
+56 s): output noise density at tt and code 3 from 10 Hz to 100 MHz, the transistors'
+.noise beside the model's (doc/noise_spectrum.png). Integrated from 1 kHz to 10 MHz the
+transistors give 66.7 uVrms and the model 68.5 uVrms; from 10 Hz to 100 MHz 95.2 and 93.6
+uVrms. At 1 MHz the densities are 34.1 and 35.2 nV/sqrt(Hz). Below 1 kHz the model reads
+high (859 against 749 nV/sqrt(Hz) at 100 Hz), because its 1/f parts are fitted from 1 kHz
+to 1 MHz; above 50 MHz it reads low, where the transistors' own poles are not in it.

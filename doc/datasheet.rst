@@ -1,0 +1,212 @@
+Athryx 2.0 MHz CCII Butterworth low-pass filter
+===============================================
+
+Athryx is a second-order Butterworth low-pass filter with a 2.0 MHz cutoff for the SKY130
+process at 1.8 V. It sits ahead of a sampling ADC and drives its input network of 100 ohm
+and 2 pF directly. The filter is built from three second-generation current conveyors
+(CCII+) in a two-integrator loop, an output follower and a bias cell, with both capacitor
+banks trimmed by a static 3-bit code. The design is built around the real conveyor: the
+X-port impedance Zx and the transadmittance from Y to Z, which move gain and cutoff, are
+measured on every conveyor at every corner and are part of the filter's sizing and of its
+behavioural model.
+
+Every figure below comes from ngspice on the transistor netlist, with the conveyor
+extracted from its layout (capacitance only) and the buffer, bias and banks as
+schematics, unless its source says otherwise. The run that made each figure is named
+beside it.
+
+Design
+------
+
+.. code-block:: text
+
+                 VCM                           VCM
+                  |                             |
+                  R1                            R2
+                  |                             |
+                  X1                            X2
+    IN --1k--> Y1 CCII1 Z1 ---+       +--> Y2 CCII2 Z2 ---+
+                              |       |                   |
+                              +- N1 --+                   +- N2 --> buffer --+--> OUT
+                              |                           |                  |
+                           C1 bank                     C2 bank               |
+                  VCM         |                        RQ to VCM             |
+                   |          |                                              |
+                   Y3 CCII3 Z3+                                              |
+                      X3                                                     |
+                       +---------------------- R3 -----------------------------+
+
+CCII1 converts IN into a current through R1 and integrates it on C1 at N1. CCII3, with its
+Y at VCM, takes the output back through R3 into the same node, and CCII2 integrates N1 on
+C2 at N2, where RQ sets the damping. The buffer is a two-stage Miller follower that drives
+R3 and the ADC. With ideal conveyors the natural frequency is 1/(R C2), Q is RQ/R and the
+DC gain is R3/R1. A real conveyor turns each conductance into Ai/(R + Zx) and adds Yzy's
+current at Z, so the resistors are sized with Zx and the gain loss at tt folded in (R3 is
+0.7% longer than R1).
+
+The conveyor is an op-amp follower with a native NMOS input pair, a folded cascode first
+stage and two copies of a class-A output stage, one driving X and one driving Z. Its
+compensation capacitor returns X to the first stage's load cascode, so that Zx at 2 MHz is
+set by the first node alone.
+
+The two banks are MIM arrays of C_nom (0.769 + 0.0785 code), switched at their bottom
+plates by NMOS devices from local inverters. Code 3 is nominal, and the eight codes span
+about 1.5 to 2.6 MHz at tt.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - VCM
+     - input
+     - common-mode reference, VDD/2 from the system through at most 10 ohm
+   * - IN
+     - input
+     - signal, VCM +/- 0.2 V, driven through 1 kohm
+   * - OUT
+     - output
+     - filtered signal, VCM +/- 0.2 V into 100 ohm and 2 pF
+   * - TRIM0, TRIM1, TRIM2
+     - input
+     - static trim code (TRIM0 is the least significant bit), 0 or VDD, common to both banks
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - min
+     - typ
+     - max
+     - unit
+   * - supply VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - VCM
+     -
+     - VDD/2
+     -
+     - V
+   * - IN swing about VCM
+     -
+     -
+     - 0.2
+     - V peak
+   * - source resistance at IN
+     -
+     - 1
+     -
+     - kohm
+   * - load at OUT
+     -
+     - 100 ohm in series with 2 pF
+     -
+     -
+
+The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (slow devices, high resistance and
+capacitance, 1.62 V, -40 and 105 C) and ff_cold and ff_hot (fast devices, low resistance
+and capacitance, 1.98 V, -40 and 105 C). The trim code is the one of the eight whose cutoff
+lies nearest 2.0 MHz at the corner.
+
+Electrical characteristics
+--------------------------
+
+Min and max are taken over the five corners and typ at tt; a row over mismatch samples
+gives the samples' range and their mean. Run G2 is the sign-off run of
+signoff/athryx.toml (README). Run D1 is the datasheet record (`make datasheet LABEL=D1`,
+circuits as in run G2), which runs the benches that no sign-off row judges: supply
+rejection and THD against swing at the best trim code, and the output offset over 30
+mismatch samples at tt. A row whose limit is the specification's is a row of the locked
+limits; the others are the project's.
+
+.. include:: datasheet_table.rst
+
+The supply current is 1.445 mA at tt (run G2, idle). The conveyors' class-A stages set the
+largest swing: at 0.599 Vpp at OUT the signal current in CCII1's output stage equals its
+standing current of 112 uA (run D1), and THD rises from -58.6 dB at 0.5 Vpp to -34 dB at
+0.6 Vpp.
+
+Typical characteristics
+-----------------------
+
+.. figure:: response_codes.png
+
+   Response at every trim code, tt (run D1, filter_ac).
+
+.. figure:: response_corners.png
+
+   Response at the best trim code at each corner (run D1, filter_ac).
+
+.. figure:: noise_density.png
+
+   Output noise density at tt and the best trim code, 1 kHz to 10 MHz (run D1,
+   filter_noise).
+
+.. figure:: noise_spectrum.png
+
+   Output noise density from 10 Hz to 100 MHz of the model filter beside the transistors
+   at tt (record N1, make spectrum).
+
+.. figure:: thd_amplitude.png
+
+   THD at 200 kHz against the swing at OUT, tt, with the class-A limit (run D1).
+
+.. figure:: zx.png
+
+   Zx of the three conveyors at tt with no standing X current, each at its own bias and
+   resistor (run D1, ccii_zx).
+
+.. figure:: psrr.png
+
+   Gain from VDD to OUT at the best trim code over the corners (run D1, filter_psrr).
+
+.. figure:: offset.png
+
+   Output offset, V(OUT) - V(IN), over 30 mismatch samples at tt (run D1, filter_offset).
+
+Model
+-----
+
+A Verilog-A model of the conveyor (models/ccii.va) and of the buffer (models/buffer.va),
+compiled with OpenVAF, stands in for the transistors in long records. Its equations are in
+the README. At each corner the model bench fits it from the block benches run on the
+extracted conveyor, each conveyor at its own bias and resistor, and compares the model
+filter with the transistors at the transistors' best trim code. Its cutoff, response and
+noise rows are in the table above. The model has no supply rejection, distortion,
+offset, start-up or large-signal behaviour, so those figures come from the transistors
+only.
+
+Layout
+------
+
+.. figure:: ccii_layout.png
+
+   The conveyor as drawn from the kit's device generators (layout/ccii.tcl), about
+   29,300 um2 (signoff/ccii.toml, run G2). The buffer, bias cell and banks are not drawn.
+
+Open items
+----------
+
+These rows of the sign-off are not met and stand in the project's pending list:
+
+- THD over 30 mismatch samples at tt: 4 samples above -50 dB, the worst -46.6 dB (run G2).
+- The conveyor's headroom at the top of Z's swing at ss_hot and ff_hot, on the schematic.
+- In one 300-sample run at tt, 6 samples fall outside the passband gain's +/-0.3 dB; the
+  30-sample row is met.

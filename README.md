@@ -126,10 +126,12 @@ reason, and `make test` prints that list after the verdicts. The design failures
 are in the Design notes, and the reviews with the bench or run that covers each finding
 are in the Design review (both under doc/).
 
-The response of every trim code at tt (filter_ac, extracted conveyor) is in
-doc/response_tt.png, written by `python3 -m athryx.plot` from run G1.
+The datasheet (doc/datasheet.rst) gives the design, pins, operating conditions, one table
+of every figure over the corners with its limit, source and run, and the main curves. The
+response of every trim code at tt (filter_ac, extracted conveyor) is one of them,
+doc/response_codes.png, drawn by `python3 -m athryx.datasheet plots` from record D1.
 
-![magnitude response at tt, every trim code](doc/response_tt.png)
+![magnitude response at tt, every trim code](doc/response_codes.png)
 
 ### Run time
 
@@ -261,4 +263,4 @@ capacitor bank, so there is no logic bench, reset test, digital flow or logic fa
 | layout/ | the Magic script that draws the conveyor from the kit's device generators, and the script of its picture |
 | tests/ | pytest on known RC networks in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, the response plot and the conveyor's layout picture |
+| doc/ | datasheet and its curves, design review, design notes, the records of make sweep and make spectrum, and the conveyor's layout picture |
