@@ -36,6 +36,8 @@ TABLE = DOC / "datasheet_table.rst"
 WORKERS = 4
 SAMPLES = 30
 FIGURE_COLUMNS = ["bench", "figure", "where", "value", "source", "run"]
+# benches whose figures come from the fitted model, or compare it with the transistors
+MODEL_BENCHES = ("model",)
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 # one signoff sim each, longest first; each runs its corners or samples one after another
@@ -400,8 +402,11 @@ def signoff_lines(label, folders, config=CONFIG):
                 netlist = results.run_source(folder / bench / results.folder_of(where))
             sources.add(netlist)
         low, typical, high = spread(entries)
+        source = "; ".join(sorted(sources))
+        if row["figure"].split(".")[0] in MODEL_BENCHES:
+            source = f"model against transistors ({source})"
         lines.append([row["name"], row.get("about", ""), number(low), number(typical), number(high),
-                      row.get("unit", ""), limit_of(row), "; ".join(sorted(sources)), label])
+                      row.get("unit", ""), limit_of(row), source, label])
     return lines
 
 

@@ -24,20 +24,6 @@ PORT_RUNS = ("x", "y", "z")
 FIT_LOW_HZ = 100e3
 FIT_HIGH_HZ = 10e6
 
-CCII_UNITS = {
-    "alpha0": ("", 1),
-    "alpha_pole_hz": ("mhz", 1e-6),
-    "rx": ("ohm", 1),
-    "lx": ("uh", 1e6),
-    "ai0": ("", 1),
-    "ai_pole_hz": ("mhz", 1e-6),
-    "gzy": ("us", 1e6),
-    "czy": ("pf", 1e12),
-    "gzo": ("us", 1e6),
-    "czo": ("pf", 1e12),
-    "cy": ("pf", 1e12),
-}
-
 
 def port_data(path):
     """Frequency and the six port quantities (vy, vx, vz, iy, ix, iz) of one run's file."""

@@ -6,8 +6,9 @@ of a failure on the way come from single runs of the named bench at the named co
 (`signoff sim ... --samples 0` or the same bench driver in a scratch folder) during design,
 which are not kept. The sections up to Crossings are the first cut, on schematics, whose
 final figures name run F2; the later sections are the drawn conveyor's, whose final
-figures name run G1, with the conveyor extracted from its layout. The README holds run
-G1's table.
+figures name run G1, with the conveyor extracted from its layout. The sections on the
+model name run G2, which gives every figure of run G1 again, and the records named there.
+The README holds run G2's table.
 
 Conveyor
 --------
@@ -390,6 +391,10 @@ the same figures.
   brings through R above 6 MHz (Ai turns and the X stack's own noise correlates there), and
   the noise fit stopped. The fit uses 1 kHz to 1 MHz, where the two are apart at every
   corner.
+- ccii_zx now runs each conveyor at its own bias outputs and resistor. CCII2, whose
+  output stage carries 1.5 times the current, reads 64.3 ohm at 2 MHz at ff_hot with 0.8
+  of its own standing current forced out of X (CCII1 45.3 ohm there); the locked row's
+  worst is still CCII1 at ss_hot, 67.0 ohm (run G2).
 - The planted bias fault (CCII1's IBA copy at one unit) raises CCII1's fitted Lx by 1.65
   times, from 1.08 to 2.50 uH over the clean corners to 1.81 to 4.11 uH, while
   model_cutoff stays met (0.2 to 1.6%), as the review expected of a model refitted from

@@ -29,6 +29,10 @@ def project(tmp_path, monkeypatch):
         folder = spec / "filter_ac" / where
         folder.mkdir(parents=True)
         (folder / "cells.spice").write_text(EXTRACTED)
+    for where in ("tt", "ss_cold"):
+        folder = spec / "model" / where
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(EXTRACTED)
     monkeypatch.chdir(tmp_path)
     return tmp_path
 
@@ -73,6 +77,12 @@ def test_rows_carry_min_typ_max_limit_source_and_run(project):
     assert rows["butterworth_shape"][2:8] == ["0.0112", "0.0112", "0.0284", "dB", "at most 0.25 dB", "layout"]
     assert rows["supply rejection at 1 kHz"][2:5] == ["-56.1", "-53.3", "-50.5"]
     assert rows["supply rejection at 1 kHz"][6:] == ["none", "ccii extracted, rest schematic", "T1"]
+
+
+def test_a_model_row_says_it_compares_the_model(project):
+    row = by_parameter(build(project))["model_cutoff_made_up"]
+    assert row[2:5] == ["0.37", "0.37", "0.61"]
+    assert row[7] == "model against transistors (ccii extracted, rest schematic)"
 
 
 def test_min_and_max_in_either_order(project):
