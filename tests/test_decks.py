@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from athryx import deck
+from athryx import benches, deck
 from athryx.benches import BENCHES, CODES, search_control
 from athryx.deck import (BENCHES as DECKS, GENERATE_COMMAND, PARENT_EDITS, ROOT, SPICEINIT, SimulationError,
                          bench_text, generated_parents, parents_file)
@@ -111,3 +111,30 @@ def test_trim_bits_follow_code_in_one_run(tmp_path):
     for code in CODES:
         expected = [1.8 * ((code >> bit) & 1) for bit in range(3)]
         assert volts[3 * code:3 * code + 3] == pytest.approx(expected, abs=1e-9), f"code {code}"
+
+
+def spice_number(text):
+    scale = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+    text = text.lower()
+    for suffix in ("meg", "k", "m", "u", "n", "p"):
+        if text.endswith(suffix):
+            return float(text[: -len(suffix)]) * scale[suffix]
+    return float(text)
+
+
+def deck_line(bench, first):
+    lines = (DECKS / f"{bench}.sp").read_text().splitlines()
+    (line,) = [line for line in lines if line.split()[:1] == [first]]
+    return line
+
+
+def test_deck_timings_are_the_measurements():
+    supply = deck_line("kick", "vsupply")
+    step = re.search(r"pwl\(0 \{vdd\} (\S+) \{vdd\} (\S+) \{vdd\+(\S+)\}\)", supply)
+    assert spice_number(step[1]) == pytest.approx(benches.SUPPLY_STEP_SECONDS)
+    assert spice_number(step[2]) - spice_number(step[1]) == pytest.approx(deck.EDGE_SECONDS)
+    assert float(step[3]) == pytest.approx(benches.SUPPLY_STEP_VOLTS)
+    assert spice_number(deck_line("kick", "tran").split()[2]) == pytest.approx(benches.KICK_STOP_SECONDS)
+    assert spice_number(deck_line("func", "vtone_low").split()[-1].rstrip(")")) == benches.TONE_HZ
+    assert spice_number(deck_line("func", "vtone_high").split()[-1].rstrip(")")) == benches.STOP_TONE_HZ
+    assert spice_number(deck_line("filter_thd", "vinput").split()[-1].rstrip(")")) == benches.TONE_HZ

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -118,3 +120,11 @@ def test_buffer_loop_with_a_right_half_plane_pole_fails(buffer_runs):
     unstable = 2000 / ((1 + s / 2e5) * (1 - s / 3e8))
     with pytest.raises(measure.MeasureError):
         fit.buffer_parameters(buffer_runs, freq, unstable)
+
+
+def test_noise_resistors_are_the_bench_deck_s():
+    deck = (Path(__file__).parent.parent / "benches" / "ccii_noise.sp").read_text().splitlines()
+    for index, conveyor in enumerate(fit.CONVEYORS, start=1):
+        (line,) = [line for line in deck if line.split()[:1] == [f"rx{index}"]]
+        value = line.split()[3].lower()
+        assert float(value.rstrip("k")) * (1e3 if value.endswith("k") else 1) == fit.NOISE_RESISTORS[conveyor]
