@@ -64,7 +64,7 @@ Output buffer
 - The loop probe first read a positive loop gain of -349 at DC. The bench's source
   returned to the VCM node, which OUT moves through R3 and VCM's 10 ohm, and that closed a
   second loop around INP. The source now returns to the mid-rail source itself.
-- Plain pfet_01v8 (|Vth| about 1.0 V) left the folding sources in triode with 0.13 V across
+- Plain pfet_01v8 (\|Vth\| about 1.0 V) left the folding sources in triode with 0.13 V across
   them. Every PMOS in the buffer is pfet_01v8_lvt.
 - A small NMOS mirror at the bottom of the fold (W/L 2/1) gave 15 nV/rtHz, 7 nV of it
   flicker at 1 MHz, and degenerating it enough would have pulled its pole under the
