@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
+from .post import x_impedance_file
 from .spicedata import read_wrdata
 
 CONVEYORS = ("ccii1", "ccii2", "ccii3")
@@ -128,13 +129,7 @@ def ccii_parameters(ports_folder, zx_folder, conveyor):
     the rest from its port runs.
     """
     freq, solved = port_matrices(ports_folder, conveyor)
-    zx_path = Path(zx_folder) / f"zx_{conveyor}_zero.txt"
-    data = read_wrdata(zx_path)
-    names = [name for name in data if name not in ("scale", "frequency")]
-    if len(names) != 2:
-        raise measure.MeasureError(f"{zx_path}: expected v(X) and the lone R's node, found {names}")
-    zx = measure.x_impedance(data[names[0]], data[names[1]])
-    rx, lx = linear_fit(data["frequency"], zx)
+    rx, lx = linear_fit(*x_impedance_file(Path(zx_folder) / f"zx_{conveyor}_zero.txt"))
     alpha0, alpha_pole = single_pole_fit(freq, solved["alpha"])
     ai0, ai_pole = single_pole_fit(freq, solved["ai"])
     gzy, czy, czy_pole = compensation_fit(freq, solved["yzy"])

@@ -215,10 +215,15 @@ def model_corner(corner):
     return model
 
 
-def model_text(bench, corner, code, conveyors, buffer):
+def model_netlist(corner, conveyors, buffer):
+    """The corner's leaf cells, for the kit's banks, and the fitted models' wrappers."""
+    return f".include {corner.netlist}\n" + model_cells(conveyors, buffer)
+
+
+def model_text(bench, corner, code, conveyors, buffer, control=None):
     """A whole-filter deck at the code with the fitted models in place of the transistors."""
-    netlist = f".include {corner.netlist}\n" + model_cells(conveyors, buffer)
-    return bench_text(bench, corner, code=code, netlist=netlist, parents=model_parents(parent_cells()))
+    return bench_text(bench, corner, code=code, netlist=model_netlist(corner, conveyors, buffer),
+                      parents=model_parents(parent_cells()), control=control)
 
 
 def response_error_db(freq, model, transistors):
@@ -233,10 +238,9 @@ def bench(corner):
     conveyors, buffer = fitted(corner)
     print_parameters(conveyors, buffer)
 
-    # transistors
-    best, _, _ = search(corner, "model")
-    (path,) = run(corner, "filter_ac", bench_text("filter_ac", corner, code=best))
-    freq, transistors = responses({best: path})[best]
+    # transistors: the search's AC at the best code is filter_ac.sp's own sweep
+    best, _, response_by_code = search(corner, "model")
+    freq, transistors = response_by_code[best]
     (path,) = run(corner, "filter_noise", bench_text("filter_noise", corner, code=best))
     vn_transistors = read_wrdata(path)["onoise_total"][0]
 

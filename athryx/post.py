@@ -15,14 +15,18 @@ CONVEYORS = ("ccii1", "ccii2", "ccii3")
 ZX_CONDITIONS = ("zero", "plus", "minus")
 
 
-def x_impedances(path, frequencies):
-    """|Zx| at each frequency from one zx file: v(X) with R in place, then the lone R."""
+def x_impedance_file(path):
+    """Frequency and complex Zx of one zx file: v(X) with R in place, then the lone R."""
     data = read_wrdata(path)
     names = [name for name in data if name not in ("scale", "frequency")]
     if len(names) != 2:
         raise measure.MeasureError(f"{path}: expected v(X) and the lone R's node, found {names}")
-    freq = data["frequency"]
-    zx = measure.x_impedance(data[names[0]], data[names[1]])
+    return data["frequency"], measure.x_impedance(data[names[0]], data[names[1]])
+
+
+def x_impedances(path, frequencies):
+    """|Zx| at each frequency from one zx file."""
+    freq, zx = x_impedance_file(path)
     return [abs(measure.at_frequency(freq, zx, f)) for f in frequencies]
 
 

@@ -17,9 +17,9 @@ import numpy as np  # noqa: E402
 
 from . import model  # noqa: E402
 from .benches import figure, search  # noqa: E402
-from .deck import CONTROL_SETTINGS, ROOT, SPICEINIT, Corner, bench_text, parent_cells, run  # noqa: E402
+from .deck import CONTROL_SETTINGS, ROOT, bench_text, run  # noqa: E402
 from .spicedata import read_wrdata, vector  # noqa: E402
-from .sweep import header_text  # noqa: E402
+from .sweep import grid_corner  # noqa: E402
 
 SWEEP = "dec 20 10 100meg"
 BANDS = {"1k_10meg": (1e3, 10e6), "10_100meg": (10, 100e6)}
@@ -40,24 +40,15 @@ def main(arguments):
         print("usage: python3 -m athryx.spectrum CELLS OUT.png", file=sys.stderr)
         return 2
     cells, out = Path(arguments[0]).resolve(), Path(arguments[1])
-    corner = Corner.__new__(Corner)
-    corner.name, corner.vdd = "tt", 1.8
-    corner.folder = ROOT / "build" / "spectrum"
-    corner.folder.mkdir(parents=True, exist_ok=True)
-    (corner.folder / ".spiceinit").write_text(SPICEINIT)
-    corner.header = corner.folder / "header.spice"
-    corner.header.write_text(header_text("tt", 1.8, 27, "typical"))
-    corner.netlist = cells
+    corner = grid_corner(("tt", 1.8, 27, "typical"), cells, ROOT / "build" / "spectrum")
 
     conveyors, buffer = model.fitted(corner)
     best, _, _ = search(corner, "spectrum")
     (transistor_path,) = run(corner, "transistors",
                              bench_text("filter_noise", corner, code=best, control=control("transistors")))
     filtered = model.model_corner(corner)
-    netlist = f".include {filtered.netlist}\n" + model.model_cells(conveyors, buffer)
-    (model_path,) = run(filtered, "model", bench_text(
-        "filter_noise", filtered, code=best, netlist=netlist,
-        parents=model.model_parents(parent_cells()), control=control("model")))
+    (model_path,) = run(filtered, "model", model.model_text(
+        "filter_noise", filtered, best, conveyors, buffer, control=control("model")))
 
     curves = {}
     for label, path in (("transistors", transistor_path), ("model", model_path)):

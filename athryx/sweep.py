@@ -59,24 +59,29 @@ def point_name(process, vdd, temp, rc):
     return f"{process}_{vdd:g}v_{temp}c_rc_{rc}"
 
 
-def sweep_point(point, cells, folder):
-    """Fit the model at one grid point and sweep its eight codes; returns the row for the csv."""
-    process, vdd, temp, rc = point
+def grid_corner(point, cells, folder):
+    """A corner at one grid point, run in folder with the leaf cells of cells."""
     corner = Corner.__new__(Corner)
-    corner.name, corner.vdd = point_name(*point), vdd
-    corner.folder = Path(folder).resolve() / corner.name
+    corner.name, corner.vdd = point_name(*point), point[1]
+    corner.folder = Path(folder).resolve()
     corner.folder.mkdir(parents=True, exist_ok=True)
     (corner.folder / ".spiceinit").write_text(SPICEINIT)
     corner.header = corner.folder / "header.spice"
     corner.header.write_text(header_text(*point))
     corner.netlist = Path(cells).resolve()
+    return corner
+
+
+def sweep_point(point, cells, folder):
+    """Fit the model at one grid point and sweep its eight codes; returns the row for the csv."""
+    process, vdd, temp, rc = point
+    corner = grid_corner(point, cells, Path(folder) / point_name(*point))
 
     for bench in SWEEP_BENCHES:
         run(corner, bench, bench_text(bench, corner), model.block_outputs(bench))
     conveyors, buffer = model.fit_folder(corner.folder, noise=False)
     filtered = model.model_corner(corner)
-    netlist = f".include {filtered.netlist}\n" + model.model_cells(conveyors, buffer)
-    best, fc_by_code, _ = search(filtered, "sweep", netlist=netlist,
+    best, fc_by_code, _ = search(filtered, "sweep", netlist=model.model_netlist(filtered, conveyors, buffer),
                                  parents=model.model_parents(parent_cells()))
     row = {"process": process, "vdd": vdd, "temp": temp, "rc": rc, "best_code": best,
            "fc_best_mhz": fc_by_code[best] / 1e6,
