@@ -147,20 +147,29 @@ def noise_by_block(totals):
                   key=lambda item: -item[1])
 
 
+def tone_gain(corner, name):
+    """The best trim code, printed, and the filter's gain at the tone there."""
+    best, _, response_by_code = search(corner, name)
+    freq, response = response_by_code[best]
+    figure("best_code", best)
+    return best, abs(measure.at_frequency(freq, response, TONE_HZ))
+
+
+def tone_run(corner, name, code, tone):
+    """Time and OUT of filter_thd.sp at the code, with the tone's peak at IN."""
+    text = bench_text("filter_thd", corner, code=code, params={"tone": tone})
+    (path,) = run(corner, name, text)
+    data = read_wrdata(path)
+    return vector(data, "time", path), vector(data, "v(out)", path)
+
+
 def tone_at_out(corner, name, out_peak):
     """Harmonic amplitudes at OUT with a 200 kHz tone of out_peak there, at the best trim code.
 
     Both tone benches run filter_thd.sp, with its tone set from the best code's gain.
     """
-    best, _, response_by_code = search(corner, name)
-    freq, response = response_by_code[best]
-    gain = abs(measure.at_frequency(freq, response, TONE_HZ))
-    figure("best_code", best)
-    text = bench_text("filter_thd", corner, code=best, params={"tone": out_peak / gain})
-    (path,) = run(corner, name, text)
-    data = read_wrdata(path)
-    return measure.harmonics(vector(data, "time", path), vector(data, "v(out)", path),
-                             TONE_HZ, count=5, periods=4)
+    best, gain = tone_gain(corner, name)
+    return measure.harmonics(*tone_run(corner, name, best, out_peak / gain), TONE_HZ, count=5, periods=4)
 
 
 def filter_thd(corner):

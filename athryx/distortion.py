@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from . import measure
-from .benches import TONE_HZ, figure, search
+from .benches import TONE_HZ, figure, tone_gain, tone_run
 from .deck import CONTROL_SETTINGS, Corner, bench_text, run
 from .spicedata import read_wrdata, vector
 
@@ -97,17 +97,11 @@ def swing_point(time, signal):
 
 
 def thd_amplitude(corner):
-    best, _, response_by_code = search(corner, "thd_amplitude")
-    freq, response = response_by_code[best]
-    gain = abs(measure.at_frequency(freq, response, TONE_HZ))
-    figure("best_code", best)
+    best, gain = tone_gain(corner, "thd_amplitude")
     class_a(corner, best)
     for vpp in OUT_VPP:
         name = f"thd_{label(vpp)}"
-        text = bench_text("filter_thd", corner, code=best, params={"tone": vpp / 2 / gain})
-        (path,) = run(corner, name, text, outputs=["filter_thd.txt"])
-        data = read_wrdata(path)
-        swing, thd, orders = swing_point(vector(data, "time", path), vector(data, "v(out)", path))
+        swing, thd, orders = swing_point(*tone_run(corner, name, best, vpp / 2 / gain))
         figure(f"out_{label(vpp)}_vpp", swing)
         figure(f"{name}_db", thd)
         for order, level in enumerate(orders, start=2):
