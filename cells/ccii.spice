@@ -96,22 +96,24 @@ xcc load1 X sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * x stack
 * 112 uA at tt. l of 0.85 um and 58 um2 against its flicker, which reaches z unsuppressed
 xm6 xtop first s6 VDD sky130_fd_pr__pfet_01v8_lvt w=68 l=0.85 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74
-* 210 ohm, a short drop that leaves m6 its room at the positive peak
-xr6 VDD s6 VSS sky130_fd_pr__res_high_po w=2.85 l=0.6
+* 247 ohm, four of the array's 990 ohm strips in parallel, a short drop that leaves m6
+* its room at the positive peak
+xr6 VDD s6 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43 m=4
 * wide and short for vdsat 0.08 V, so m6 keeps its room
 xm6c X pcasc2 xtop VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
 * wide for low vdsat at the bottom of x
 xm7c X ocasc xbottom VSS sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
 * 9.48 x xmr, l of 2 um and 536 um2 for flicker
 xm7 xbottom IBB xdeg VSS sky130_fd_pr__nfet_01v8 w=268 l=2 nf=16 ad=38.86 as=43.7175 pd=272.64 ps=306.72
-* 2 kohm, 0.22 V, as much as the ibb pin and the bottom of x allow at ss_cold
-xr7 xdeg VSS VSS sky130_fd_pr__res_high_po w=2.85 l=16.12
+* 2 kohm in two strips, 0.22 V, as much as the ibb pin and the bottom of x allow at ss_cold
+xr7_1 xdeg r7_1 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xr7_2 r7_1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
 
 * z stack, a copy of the x stack
 * copy of xm6
 xm8 ztop first s8 VDD sky130_fd_pr__pfet_01v8_lvt w=68 l=0.85 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74
 * copy of xr6
-xr8 VDD s8 VSS sky130_fd_pr__res_high_po w=2.85 l=0.6
+xr8 VDD s8 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43 m=4
 * copy of xm6c
 xm8c Z pcasc2 ztop VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
 * copy of xm7c
@@ -119,7 +121,8 @@ xm9c Z ocasc zbottom VSS sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=8 ad=10.44 as=13.
 * copy of xm7
 xm9 zbottom IBB zdeg VSS sky130_fd_pr__nfet_01v8 w=268 l=2 nf=16 ad=38.86 as=43.7175 pd=272.64 ps=306.72
 * copy of xr7
-xr9 zdeg VSS VSS sky130_fd_pr__res_high_po w=2.85 l=16.12
+xr9_1 zdeg r9_1 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xr9_2 r9_1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
 
 * output-stage reference
 * ibb plus xmp5's 1.8 uA, so the sinks get 112 uA at ibb = 10 uA
@@ -127,8 +130,26 @@ xr9 zdeg VSS VSS sky130_fd_pr__res_high_po w=2.85 l=16.12
 xmrc IBB ocasc rbottom VSS sky130_fd_pr__nfet_01v8 w=7.06 l=0.5 ad=2.0474 as=2.0474 pd=14.7 ps=14.7
 * density of xm7, degenerated to the same drop
 xmr rbottom IBB rdeg VSS sky130_fd_pr__nfet_01v8 w=28.28 l=2 nf=2 ad=4.1006 as=8.2012 pd=28.86 ps=57.72
-* 9.48 x xr7
-xrr rdeg VSS VSS sky130_fd_pr__res_high_po w=2.85 l=163.41
+* 19 strips, 9.5 x xr7
+xrr_1 rdeg rr_1 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_2 rr_1 rr_2 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_3 rr_2 rr_3 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_4 rr_3 rr_4 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_5 rr_4 rr_5 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_6 rr_5 rr_6 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_7 rr_6 rr_7 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_8 rr_7 rr_8 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_9 rr_8 rr_9 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_10 rr_9 rr_10 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_11 rr_10 rr_11 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_12 rr_11 rr_12 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_13 rr_12 rr_13 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_14 rr_13 rr_14 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_15 rr_14 rr_15 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_16 rr_15 rr_16 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_17 rr_16 rr_17 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_18 rr_17 rr_18 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
+xrr_19 rr_18 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
 
 * bias decoupling, gate capacitors of about 0.8 pF
 * cascode gates against the fold nodes

@@ -272,6 +272,87 @@ both decks, LVS, capacitance-only extraction).
   regenerated from the new table. The pending rows for LVS and for that fault stayed after
   both passed and were removed.
 
+The X and Z stacks were redrawn after review findings LF1 and LF2. Every pair of copies
+is now a common-centroid array about its reference. xm7/xm9 are four parts of four
+fingers each, ABBA on each side of xmr, with a one-finger dummy of the same size at each
+end, and xm7c/xm9c are two parts of four fingers between them and xmr. In the top row
+xm6c/xm8c and xm6/xm8 (two parts each) follow the same order, centered over the resistor
+array. xr6 to xr9 and xrr are 33 equal strips of one generated cell, each 2.85 by 7.43 um
+(989.5 ohm at tt), in the order dummy, xr6 xr6 xr8 xr8, xr7 xr9, nineteen strips of xrr,
+and the same again mirrored. The array stands 138 um from the MIM capacitor and 17 um
+from the cell's right edge. The centroids below are the script's placement on the 5 nm
+grid. The parts hang from the row's edge and their fingers differ in length from xmr's,
+so their centroid sits 1.3 um (xm7c/xm9c 2.6 um) across the row from xmr's, where a
+gradient along the row does not reach.
+
+==========  ==================  ===================================================
+pair        centroid distance   distance to the reference
+==========  ==================  ===================================================
+xm7/xm9     0                   xmr: 0 along the row, 1.3 um across
+xm7c/xm9c   0                   xmr: 0 along the row, 2.6 um across
+xm6/xm8     0                   xrr: 0 along the row, 45.4 um across (xmr 124.9 um)
+xm6c/xm8c   0                   xrr: 0 along the row, 44.4 um across (xmr 124.9 um)
+xr6/xr8     0                   xrr: 0
+xr7/xr9     0                   xrr: 0
+==========  ==================  ===================================================
+
+Equal strips made three resistors of cells/ccii.spice whole numbers of the unit strip.
+Five strips in parallel would have been closest to R6's 212 ohm, but five cannot be
+split evenly about the center, so R6 and R8 took four. The values are single ngspice
+operating points at tt.
+
+=========  ========================  ============================================  ==============
+resistor   before                    after                                         ohm at tt
+=========  ========================  ============================================  ==============
+xr6, xr8   w = 2.85, l = 0.6 um      four strips in parallel (m = 4)               211.6 to 247.4
+xr7, xr9   w = 2.85, l = 16.12 um    two strips in series (xr7_1, xr7_2)           1979 to 1979
+xrr        w = 2.85, l = 163.41 um   nineteen strips in series (xrr_1 to xrr_19)   18756 to 18801
+=========  ========================  ============================================  ==============
+
+The change moves the conveyor little at tt: ccii_dc (schematic) gives Iz/Ix 1.0041
+against 1.0042, a linearity of 0.463% as before, the least VDS - VDSAT 52.8 mV against
+53.2 and 317.2 uA against 316.7. ccii_zx gives 112.3 uA at the output as before and
+45.9 ohm against 44.6 at 2 MHz (extracted). filter_ac at tt on the redrawn, extracted
+cell gives a cutoff of 1.996 MHz at code 3, against 2.003 MHz in run G2.
+
+Every path of the stacks' currents has at least two cuts a via. The supply straps are
+2 um of metal3 straight from the strips' pads to the rails, landing with 10 via1 and 8
+via2 cuts; s6, s8, xdeg and zdeg run on 1 um risers and tracks with four cuts a via, and
+each source stripe of the stack devices has two via1 cuts. The resistances below are
+worked from the drawn widths and lengths with the kit's sheet resistances (0.125 ohm/sq
+for metal1 and metal2, 0.047 for metal3 and metal4) and cut resistances (4.5 ohm for
+via1, 3.41 for via2 and via3), with each part's share of the current.
+
+=============================================================  =======  =======
+path (ohm)                                                     X stack  Z stack
+=============================================================  =======  =======
+VDD rail to the R6/R8 pads, two straps in parallel, shared     1.10     1.10
+R6/R8 pads to the M6/M8 sources                                5.41     5.37
+M7/M9 sources to the R7/R9 pads                                7.22     7.59
+R7/R9 series node, a 1.5 um metal2 lane under the array        7.75     6.90
+R7/R9 pads to the VSS rail, one strap, shared                  1.75     1.75
+=============================================================  =======  =======
+
+The X and Z paths differ by 0.04 ohm in R6's 247 and by 0.48 ohm in R7's 1979, each
+near 0.02%, against 2.2% in R8 before. The rails are 4 um of metal3: 3.7 ohm from the
+VDD port to the nearer strap and 4.7 ohm from the VSS port to the R7/R9 strap, common
+to both stacks. No simulation sees these resistances, since the extraction is
+capacitance only. The cell is 434.8 by 101.6 um, and LVS in signoff/ccii.toml gives
+ccii.area_um2 = 44,186 against 29,278 before.
+
+Failures met in the redraw:
+
+- With the stack's top centered over the resistor array, 100 um further from the fold
+  than before, the first node's wiring grew from 64 to 87 fF and Zx at 2 MHz from 44.6
+  to 47.2 ohm (ccii_zx, tt, extracted; 38.2 ohm with that wiring removed from the
+  netlist, and 37.2 ohm on the schematic before and after the resistor change). An
+  empty track now lies on each side of the first node's track: 73 fF and 45.9 ohm.
+- With xmb4 and xmb6 moved beside the stacks, the bias row got shorter and the gate
+  riser of xcdn found no free position among the input pair's fold1 risers. The
+  decoupling group now starts 6 um after the bias resistors instead of 3.
+- The top row ran past the cell's right edge, which followed the bottom row alone. DRC
+  and LVS passed and only the picture showed it. The edge now follows the wider row.
+
 Trim bank and THD
 -----------------
 

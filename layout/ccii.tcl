@@ -1,7 +1,10 @@
 # device sizes and nets, as in cells/ccii.spice
 # w is the total width, nf the fingers, parts the instances that share them for matching.
 # xmpb's 35 um is drawn as two fingers of the row's height; lvs adds parallel fingers.
+# a dummy names the device whose fingers it copies in place of w and l.
 # resistors give width and total length; the snake's segments follow from the length.
+# a resistor of the strip array gives one strip's length instead, with its strips in
+# series as nf and in parallel as parts.
 set devices {
     xmb1    nfet     5     1      5  1 {IBA IBA VSS VSS}
     xmtail  nfet     30    1      30 1 {tail IBA VSS VSS}
@@ -17,10 +20,11 @@ set devices {
     xm11b   nfet     8     0.5    1  2 {mirror ncasc load2 VSS}
     xm10a   nfet     4     1      1  2 {load1 mirror deg1 VSS}
     xm10b   nfet     4     1      1  2 {load2 mirror deg2 VSS}
-    xm7c    nfet     72    0.5    8  1 {X ocasc xbottom VSS}
-    xm7     nfet     268   2      16 1 {xbottom IBB xdeg VSS}
-    xm9c    nfet     72    0.5    8  1 {Z ocasc zbottom VSS}
-    xm9     nfet     268   2      16 1 {zbottom IBB zdeg VSS}
+    xm7c    nfet     72    0.5    8  2 {X ocasc xbottom VSS}
+    xm7     nfet     268   2      16 4 {xbottom IBB xdeg VSS}
+    xm9c    nfet     72    0.5    8  2 {Z ocasc zbottom VSS}
+    xm9     nfet     268   2      16 4 {zbottom IBB zdeg VSS}
+    xm7d    dummy    xm7   -      2  2 {VSS VSS VSS VSS}
     xcdn    nfet     10    10     1  1 {VSS ncasc VSS VSS}
     xcdo    nfet     10    10     1  1 {VSS ocasc VSS VSS}
     xm1     nvt      48    0.9    4  2 {fold1 Y tail VSS}
@@ -36,10 +40,10 @@ set devices {
     xm4     pfet     280   1      14 2 {fold2 pbias VDD VDD}
     xm5a    pfet_lvt 40    0.7    4  2 {first pcasc fold1 VDD}
     xm5b    pfet_lvt 40    0.7    4  2 {mirror pcasc fold2 VDD}
-    xm6     pfet_lvt 68    0.85   4  1 {xtop first s6 VDD}
-    xm6c    pfet_lvt 240   0.35   16 1 {X pcasc2 xtop VDD}
-    xm8     pfet_lvt 68    0.85   4  1 {ztop first s8 VDD}
-    xm8c    pfet_lvt 240   0.35   16 1 {Z pcasc2 ztop VDD}
+    xm6     pfet_lvt 68    0.85   4  2 {xtop first s6 VDD}
+    xm6c    pfet_lvt 240   0.35   16 2 {X pcasc2 xtop VDD}
+    xm8     pfet_lvt 68    0.85   4  2 {ztop first s8 VDD}
+    xm8c    pfet_lvt 240   0.35   16 2 {Z pcasc2 ztop VDD}
     xcdp    pfet_lvt 10    10     1  1 {VDD pcasc VDD VDD}
     xcdp2   pfet_lvt 10    10     1  1 {VDD pcasc2 VDD VDD}
     xrb5    res      0.69  441.92 1  1 {branchdeg VSS VSS}
@@ -50,46 +54,100 @@ set devices {
     xrd     res      0.69  316    1  1 {ocasc IBB VSS}
     xr10a   res      1.41  42     1  1 {deg1 VSS VSS}
     xr10b   res      1.41  42     1  1 {deg2 VSS VSS}
-    xr6     res      2.85  0.6    1  1 {VDD s6 VSS}
-    xr7     res      2.85  16.12  1  1 {xdeg VSS VSS}
-    xr8     res      2.85  0.6    1  1 {VDD s8 VSS}
-    xr9     res      2.85  16.12  1  1 {zdeg VSS VSS}
-    xrr     res      2.85  163.41 1  1 {rdeg VSS VSS}
+    xr6     res      2.85  7.43   1  4 {VDD s6 VSS}
+    xr7     res      2.85  7.43   2  1 {xdeg VSS VSS}
+    xr8     res      2.85  7.43   1  4 {VDD s8 VSS}
+    xr9     res      2.85  7.43   2  1 {zdeg VSS VSS}
+    xrr     res      2.85  7.43   19 1 {rdeg VSS VSS}
     xcc     mim      35    35     1  1 {load1 X}
+}
+
+proc row_of {name} {
+    foreach {entry type w l nf count nets} $::devices {
+        if {$entry eq $name} {return [list $type $w $l $nf $count $nets]}
+    }
+    error "$name is not in the device table"
+}
+
+# common centroid: each pair's parts split evenly about the center, abba from the left
+# and mirrored on the right, outer pairs first, with a dummy at each end
+proc centroid {center pairs {dummy ""}} {
+    set left {}
+    foreach pair $pairs {
+        lassign $pair a b
+        set count [lindex [row_of $a] 4]
+        if {$count % 2 || $count != [lindex [row_of $b] 4]} {
+            error "$a and $b need the same even count of parts"
+        }
+        for {set k 0} {$k < $count} {incr k} {
+            lappend left [expr {$k % 4 == 0 || $k % 4 == 3 ? $a : $b}]
+        }
+    }
+    set named {}
+    foreach name [concat $dummy $left $center [lreverse $left] $dummy] {
+        if {[lindex [row_of $name] 4] == 1} {
+            lappend named $name
+            continue
+        }
+        if {![info exists next($name)]} {set next($name) 0}
+        lappend named ${name}_$next($name)
+        incr next($name)
+    }
+    return $named
+}
+
+# strip array: each pair's strips in runs, a a b b from the left and mirrored on the
+# right, the center resistor's strips between them and a dummy strip at each end
+proc strip_order {center pairs} {
+    set left {}
+    foreach pair $pairs {
+        set counts {}
+        foreach name $pair {
+            lassign [row_of $name] type w l nf count
+            lappend counts [expr {$nf * $count}]
+        }
+        lassign $counts a b
+        if {$a % 2 || $a != $b} {error "$pair need the same even count of strips"}
+        foreach name $pair {lappend left {*}[lrepeat [expr {$a / 2}] $name]}
+    }
+    lassign [row_of $center] type w l nf count
+    return [concat dummy $left [lrepeat [expr {$nf * $count}] $center] [lreverse $left] dummy]
 }
 
 # placement
 # the bottom row hangs from y = 0, the top row stands on the channel. a number in the
 # bottom row sets the gap to the next device; the input pair sits close inside one
 # thick-oxide area. a top group starts at a bottom device's left edge, after the group
-# before it, or centered between two bottom devices.
-set bottom {
-    xmb5 xmb3 xmb6 xmb4 xmb1 xmb2 xmtail
+# before it, or centered between two bottom devices, and steps over a supply strap.
+# the pcasc2 group sits beside the stacks, where its replica will go.
+set strip_owner [strip_order xrr {{xr6 xr8} {xr7 xr9}}]
+set bottom [concat {
+    xmb5 xmb3 xmb1 xmb2 xmtail
     3 xmdummy_0 0.6 xm1_0 0.6 xm2_0 0.6 xm2_1 0.6 xm1_1 0.6 xmdummy_1 3
     xm10a_0 xm10b_0 xm10b_1 xm10a_1 xr10a xr10b xm11a_0 xm11b_0 xm11b_1 xm11a_1
-    xcc xm7 xm7c xmrc xr6 xr7 xrr xr9 xr8 xmr xm9c xm9
-}
-set top {
-    {left xmb5 {xrb5 xrd xrpc}}
-    {after 3 {xcdn xcdo xmnc}}
-    {after 3 {xcdp xcdp2 xmpb xmpbc xmpc xmpc2 xmp4 xmp5}}
-    {after 3 {xm3_0 xm4_0 xm4_1 xm3_1 xm5a_0 xm5b_0 xm5b_1 xm5a_1}}
-    {center {xm7c xm9c} {xm6c xm6 xm8 xm8c}}
-    {after 3 {xrpc2 xrb3 xrb6}}
-}
+    xcc
+} [centroid xmr {{xm7 xm9} {xm7c xm9c}} xm7d] {3 strips 3 xmrc xmb6 xmb4}]
+set top [list \
+    {left xmb5 {xrb5 xrd xrpc}} \
+    {after 6 {xcdn xcdo xmnc}} \
+    {after 3 {xcdp xmpb xmpbc xmpc xmp4 xmp5}} \
+    {after 3 {xm3_0 xm4_0 xm4_1 xm3_1 xm5a_0 xm5b_0 xm5b_1 xm5a_1}} \
+    {after 3 {xrpc2 xrb6 xrb3}} \
+    {after 3 {xcdp2 xmpc2}} \
+    [list center {strips strips} [centroid "" {{xm6c xm8c} {xm6 xm8}}]]]
 set gap 1.5
 
 # channel tracks from the bottom row up, mostly nets of the bottom row lowest, so that
-# risers from the two rows pass each other. joined nets meet on metal2 and need none. nets
-# in braces share a track, apart along it.
+# risers from the two rows pass each other. nets in braces share a track, apart along it.
+# the stacks' nets run on wide tracks and risers with at least two cuts a via. a dash
+# leaves a track empty: the first node's wiring sets zx, so it keeps its neighbours apart.
 set tracks {
-    VDD {deg1 rdeg} {deg2 rbottom} {load2 xdeg} {load1 zdeg} IBA branchdeg pcascdeg
-    pcasc2deg IBB ncasc ocasc mirror {XS X} Z {tail s6} {Y s8} fold1 fold2 pcasc2 first
-    pcasc pbias pcascsource {pdiode pcsource} VSS
+    {deg1 rdeg} {deg2 rbottom} {load2 xdeg} {load1 zdeg} xbottom zbottom IBA branchdeg
+    pcascdeg pcasc2deg IBB ncasc ocasc mirror {XS X} Z {tail s6} {Y s8} xtop ztop fold1
+    fold2 pcasc2 - first - pcasc pbias pcascsource {pdiode pcsource} VSS
 }
-set joins {xtop {xm6c xm6} ztop {xm8 xm8c} xbottom {xm7 xm7c} zbottom {xm9c xm9}}
+set heavy {s6 s8 xdeg zdeg xtop ztop xbottom zbottom X Z}
 set ports {Y left XS left IBA left IBB left X right Z right}
-set pitch 0.7
 
 set generator {
     nfet sky130_fd_pr__nfet_01v8
@@ -100,7 +158,9 @@ set generator {
 }
 # gate bar offset from the diffusion edge, and how far a generated cell reaches past its ring
 set gate_offset {nfet 0.275 nvt 0.275 pfet 0.32 pfet_lvt 0.32}
-set margin {nfet 0.265 pfet 0.265 pfet_lvt 0.265 nvt 0 res 0.265 mim 0}
+set margin {nfet 0.265 pfet 0.265 pfet_lvt 0.265 nvt 0 res 0.265 mim 0 array 0.265}
+set strap_width 2.0
+set rail_width 4.0
 
 proc snapped {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -123,20 +183,53 @@ proc cut {layer x y size} {
     lappend ::cuts [list $layer $x $y $size]
 }
 
-# metal1 to metal3 at a point
-proc stack {x y} {
-    centered metal1 $x $y 0.28 0.34
-    centered metal2 $x $y 0.38 0.32
-    centered metal3 $x $y 0.4 0.4
-    cut via1 $x $y 0.28
-    cut via2 $x $y 0.28
+# metal1 to metal3 at a point; a via of 0.8 um holds four cuts
+proc stack {x y {size 0.28}} {
+    centered metal1 $x $y $size [expr {$size + 0.06}]
+    centered metal2 $x $y [expr {$size + 0.1}] [expr {$size + 0.04}]
+    centered metal3 $x $y [expr {$size + 0.12}] [expr {$size + 0.12}]
+    cut via1 $x $y $size
+    cut via2 $x $y $size
+}
+
+proc wire_width {name} {
+    expr {$name in $::heavy ? 1.0 : 0.4}
 }
 
 # instances
 load ccii
 units microns
 set drawn 0
+proc generate {instance type cell parameters} {
+    # a copy may not land on another copy, so each is drawn at its own spot first
+    incr ::drawn
+    box [expr {$::drawn * 100}]um -500um [expr {$::drawn * 100}]um -500um
+    magic::gencell sky130::$cell $instance {*}$parameters
+    select cell $instance
+    lassign [box values] x1 y1 x2 y2
+    set edge [dict get $::margin $type]
+    set ::half_x($instance) [expr {($x2 - $x1) / 2.0 - $edge}]
+    set ::half_y($instance) [expr {($y2 - $y1) / 2.0 - $edge}]
+    set ::center_x($instance) [expr {($x1 + $x2) / 2.0}]
+    set ::center_y($instance) [expr {($y1 + $y2) / 2.0}]
+    select clear
+}
+
 foreach {name type w l nf count nets} $devices {
+    if {$type eq "dummy"} {
+        set copy $w
+        set type $device_type($copy)
+        set l $device_length($copy)
+        set w [expr {$device_finger($copy) * $nf}]
+    }
+    set device_type($name) $type
+    set device_length($name) $l
+    set device_width($name) $w
+    set series($name) $nf
+    set parts($name) $count
+    set device_nets($name) $nets
+    set device_finger($name) [expr {$type in {res mim} ? $w : $w / double($nf)}]
+    if {$name in $strip_owner} continue
     for {set i 0} {$i < $count} {incr i} {
         set instance [expr {$count > 1 ? "${name}_$i" : $name}]
         set kind($instance) $type
@@ -173,20 +266,26 @@ foreach {name type w l nf count nets} $devices {
             # the input pair shares one tap strip; a ring between devices would split the native implant
             if {$type eq "nvt"} {set parameters [lreplace $parameters end-1 end guard 0]}
         }
-        # a copy may not land on another copy, so each is drawn at its own spot first
-        incr drawn
-        box [expr {$drawn * 100}]um -500um [expr {$drawn * 100}]um -500um
-        magic::gencell sky130::$cell $instance {*}$parameters
-        select cell $instance
-        lassign [box values] x1 y1 x2 y2
-        set edge [dict get $margin $type]
-        set half_x($instance) [expr {($x2 - $x1) / 2.0 - $edge}]
-        set half_y($instance) [expr {($y2 - $y1) / 2.0 - $edge}]
-        set center_x($instance) [expr {($x1 + $x2) / 2.0}]
-        set center_y($instance) [expr {($y1 + $y2) / 2.0}]
-        select clear
+        generate $instance $type $cell $parameters
     }
 }
+
+# strip array, one generated cell with a strip per unit and one ring
+set strip_count [llength $strip_owner]
+set first [lindex $strip_owner 1]
+foreach owner $strip_owner {
+    if {$owner eq "dummy"} continue
+    if {$device_width($owner) != $device_width($first) || $device_length($owner) != $device_length($first)} {
+        error "$owner differs from $first in its strips"
+    }
+}
+set strip_width $device_width($first)
+set strip_pitch [expr {$strip_width + 0.48}]
+set kind(strips) array
+set net(strips) VSS
+set code [string map {. p} [format %.2f $strip_width]]
+generate strips array sky130_fd_pr__res_high_po_$code \
+    [list l [format %.2f $device_length($first)] nx $strip_count viagb 100]
 
 proc put {instance x y} {
     select cell $instance
@@ -220,18 +319,95 @@ foreach item $bottom {
     set space $gap
     set previous $item
 }
-set bottom_right $x
 
-# channel height from the track count
-set channel [expr {1.4 + [llength $tracks] * $pitch + 0.6}]
+# strip ends
+# a resistor of single strips joins each strip's top to its first net and its bottom to
+# its second. a chain in series turns at alternate ends, bottom first, and its inner
+# nodes are named after it. runs of one net along an end make one bar.
+proc strip_x {index} {
+    expr {$::center_x(strips) + ($index - ($::strip_count - 1) / 2.0) * $::strip_pitch}
+}
 set index 0
-foreach names $tracks {
-    foreach name $names {
-        set track($name) [expr {1.4 + $index * $pitch}]
-        set sharing($name) $names
-    }
+foreach owner $strip_owner {
+    lappend strip_index($owner) $index
     incr index
 }
+foreach owner [array names strip_index] {
+    if {$owner eq "dummy"} {
+        foreach i $strip_index($owner) {
+            set end_net(top,$i) VSS
+            set end_net(bottom,$i) VSS
+        }
+        continue
+    }
+    lassign $device_nets($owner) a b
+    if {$series($owner) == 1} {
+        foreach i $strip_index($owner) {
+            set end_net(top,$i) $a
+            set end_net(bottom,$i) $b
+        }
+        continue
+    }
+    if {$parts($owner) > 1} {error "$owner has strips both in series and in parallel"}
+    set entry top
+    set node $a
+    set k 0
+    foreach i $strip_index($owner) {
+        set exit [expr {$entry eq "top" ? "bottom" : "top"}]
+        set end_net($entry,$i) $node
+        set node [expr {$k == $series($owner) - 1 ? $b : "$owner.$k"}]
+        set end_net($exit,$i) $node
+        set entry $exit
+        incr k
+    }
+}
+set bars {}
+foreach end {top bottom} {
+    set start 0
+    for {set i 1} {$i <= $strip_count} {incr i} {
+        if {$i == $strip_count || $end_net($end,$i) ne $end_net($end,$start)} {
+            lappend bars [list $end $end_net($end,$start) $start [expr {$i - 1}]]
+            set start $i
+        }
+    }
+}
+set pad_offset [expr {$half_y(strips) - 1.6475}]
+set pad_y(top) [expr {$center_y(strips) + $pad_offset}]
+set pad_y(bottom) [expr {$center_y(strips) - $pad_offset}]
+
+# the top row keeps clear of the vdd straps, which rise from the array to the top rail
+set keepout {}
+foreach bar $bars {
+    lassign $bar end name first last
+    if {$name ne "VDD"} continue
+    set middle [expr {([strip_x $first] + [strip_x $last]) / 2.0}]
+    lappend keepout [list [expr {$middle - $strap_width / 2.0 - $gap}] [expr {$middle + $strap_width / 2.0 + $gap}]]
+}
+proc clear_of {x width} {
+    foreach span $::keepout {
+        lassign $span low high
+        if {$x < $high && $low < $x + $width} {set x [expr {$high + $::gap}]}
+    }
+    return $x
+}
+
+# channel height from the tracks' widths
+set edge 1.2
+foreach names $tracks {
+    set width 0.4
+    if {$names eq "-"} {
+        set edge [expr {$edge + $width + 0.3}]
+        continue
+    }
+    foreach name $names {set width [expr {max($width, [wire_width $name])}]}
+    foreach name $names {
+        set track($name) [expr {$edge + $width / 2.0}]
+        set track_width($name) $width
+        set sharing($name) $names
+    }
+    set edge [expr {$edge + $width + 0.3}]
+}
+set channel [expr {$edge + 0.8}]
 
 # top row groups, each group of pfets in one well
 set wells {}
@@ -243,7 +419,7 @@ foreach group $top {
     }
     switch $anchor {
         left {set x [expr {$center_x($reference) - $half_x($reference)}]}
-        after {set x [expr {$x - $gap + $reference}]}
+        after {set x [clear_of [expr {$x - $gap + $reference}] $width]}
         center {
             lassign $reference first second
             set x [expr {($center_x($first) + $center_x($second) - $width) / 2.0}]
@@ -251,6 +427,9 @@ foreach group $top {
     }
     if {[info exists group_end] && $x < $group_end + $gap} {
         error "top group [lindex $members 0] overlaps the group before it"
+    }
+    if {[clear_of $x $width] != $x} {
+        error "top group [lindex $members 0] lies on a supply strap"
     }
     set well 0
     set start $x
@@ -267,10 +446,18 @@ foreach group $top {
     if {$well} {lappend wells [list [expr {$start - 0.3}] [expr {$group_end + 0.3}]]}
 }
 
+set rail_low 0.0
+set rail_high $channel
+foreach instance [array names kind] {
+    set low [expr {$center_y($instance) - $half_y($instance)}]
+    set high [expr {$center_y($instance) + $half_y($instance)}]
+    set rail_low [expr {min($rail_low, $low - 0.8)}]
+    set rail_high [expr {max($rail_high, $high + 0.8)}]
+}
+
 # pins
 # each pin lists its riser positions in order of preference, the y where its riser
 # starts, and how its own metal reaches the chosen position
-set joined [dict keys $joins]
 proc supply {instance name} {
     expr {($name eq "VSS" && $::row($instance) eq "bottom") || ($name eq "VDD" && $::row($instance) eq "top")}
 }
@@ -281,6 +468,7 @@ foreach instance [array names kind] {
     set cx $center_x($instance)
     set cy $center_y($instance)
     set toward [expr {$row($instance) eq "bottom" ? 1.0 : -1.0}]
+    if {$type eq "array"} continue
     if {$type eq "mim"} {
         lassign $net($instance) plate bottom_plate
         lappend pins [list $instance t $plate [list [expr {$cx - 5}]] [expr {$cy + $half_y($instance) + 1.9}] cap_top]
@@ -332,9 +520,16 @@ foreach instance [array names kind] {
     set fw $finger($instance)
     set step [expr {$length($instance) + 0.29}]
     set edge [expr {$cy + $toward * $fw / 2.0}]
-    # source and drain straps, the near one toward the channel
-    set near [expr {max(0.25, min(0.45, $fw / 4.0))}]
-    set far [expr {$near + max(0.5, min(0.7, $fw / 2.0))}]
+    # source and drain straps, the near one toward the channel. a stack device's straps
+    # are taller, for two cuts on every stripe's via
+    set wide [expr {$drain in $heavy || $source in $heavy}]
+    if {$wide} {
+        set near 0.6
+        set far 1.6
+    } else {
+        set near [expr {max(0.25, min(0.45, $fw / 4.0))}]
+        set far [expr {$near + max(0.5, min(0.7, $fw / 2.0))}]
+    }
     if {$count == 1} {set far $near}
     set near_y [expr {$edge - $toward * $near}]
     set far_y [expr {$edge - $toward * $far}]
@@ -359,7 +554,6 @@ foreach instance [array names kind] {
         rect metal1 [expr {[lindex $stripes 0] - 0.115}] $low [expr {[lindex $stripes end] + 0.115}] $high
         continue
     }
-    set near_terminal [expr {$source in $joined ? "s" : "d"}]
     # a single finger has both terminals at one height, so each reaches out on its own side
     if {$count == 1} {
         set outside [list $after $before]
@@ -367,10 +561,9 @@ foreach instance [array names kind] {
         set outside [list [concat $before $after] [concat $before $after]]
     }
     foreach terminal {d s} name [list $drain $source] positions [list $odd $even] outside $outside {
-        set y [expr {$terminal eq $near_terminal ? $near_y : $far_y}]
-        set strap($instance,$terminal) [list $y $positions]
-        if {$name in $joined} continue
-        lappend pins [list $instance $terminal $name [concat $positions $outside] $y [list strap $positions]]
+        set y [expr {$terminal eq "d" ? $near_y : $far_y}]
+        set strap($instance,$terminal) [list $y $positions $wide]
+        lappend pins [list $instance $terminal $name [concat $positions $outside] $y [list strap $wide]]
     }
     set gate_y [expr {$edge + $toward * [dict get $gate_offset $type]}]
     set pads {}
@@ -391,12 +584,12 @@ foreach instance [array names kind] {
 # pins of the bottom row choose first; a riser takes the first position that keeps
 # 0.3 um of metal3 from every other riser, or lies on one of its own net
 set risers {}
-proc clash {x y1 y2 name} {
+proc clash {x y1 y2 name width} {
     foreach riser $::risers {
-        lassign $riser other_x other_y1 other_y2 other
+        lassign $riser other_x other_y1 other_y2 other other_width
         set apart [expr {abs($other_x - $x)}]
         if {$apart < 0.001 && $other eq $name} continue
-        if {$apart < 0.699 && $y1 < $other_y2 + 0.3 && $other_y1 < $y2 + 0.3} {
+        if {$apart < ($width + $other_width) / 2.0 + 0.299 && $y1 < $other_y2 + 0.3 && $other_y1 < $y2 + 0.3} {
             set ::blocker $riser
             return 1
         }
@@ -404,13 +597,59 @@ proc clash {x y1 y2 name} {
     return 0
 }
 
-set rail_low 0.0
-set rail_high $channel
-foreach instance [array names kind] {
-    set low [expr {$center_y($instance) - $half_y($instance)}]
-    set high [expr {$center_y($instance) + $half_y($instance)}]
-    set rail_low [expr {min($rail_low, $low - 0.8)}]
-    set rail_high [expr {max($rail_high, $high + 0.8)}]
+# strip array wiring
+# metal1 bars join runs of pads. supply bars get a strap of metal3 straight to their
+# rail, chains whose strips lie apart meet on metal2 lanes under the array, inner ones
+# nearest, and the other bars rise to their tracks. the ring meets the dummies' straps.
+set pad_half [expr {($strip_width - 0.04) / 2.0}]
+foreach bar $bars {
+    lassign $bar end name first last
+    set y $pad_y($end)
+    set low [expr {[strip_x $first] - $pad_half}]
+    set high [expr {[strip_x $last] + $pad_half}]
+    set middle [expr {($low + $high) / 2.0}]
+    if {$last > $first} {rect metal1 $low [expr {$y - 1.0}] $high [expr {$y + 1.0}]}
+    if {[string first . $name] >= 0} {
+        lappend node_bars($name) [list $end $first $last]
+        continue
+    }
+    if {$name in {VDD VSS}} {
+        set rail [expr {$name eq "VDD" ? $rail_high + 1.0 : $rail_low - 1.0}]
+        set from [expr {$name eq "VDD" ? $y - 0.5 : $y + 0.5}]
+        set via [expr {$strap_width - 0.2}]
+        centered metal2 $middle $y [expr {$via + 0.1}] 0.9
+        cut via1 $middle $y [list $via 0.8]
+        cut via2 $middle $y [list $via 0.8]
+        rect metal3 [expr {$middle - $strap_width / 2.0}] $from [expr {$middle + $strap_width / 2.0}] $rail
+        lappend risers [list $middle [expr {min($from, $rail)}] [expr {max($from, $rail)}] $name $strap_width]
+        continue
+    }
+    set choices [list $middle [expr {$middle - 0.8}] [expr {$middle + 0.8}]]
+    lappend pins [list strips $end$first $name $choices $y pad]
+}
+set ring_y [expr {$center_y(strips) - $half_y(strips)}]
+foreach i [list 0 [expr {$strip_count - 1}]] {stack [strip_x $i] $ring_y}
+set lanes {}
+foreach name [array names node_bars] {
+    if {[llength $node_bars($name)] == 1} continue
+    lassign $node_bars($name) one two
+    if {[lindex $one 0] ne "bottom" || [lindex $two 0] ne "bottom"} {
+        error "$name: strips apart may only meet under the array"
+    }
+    lappend lanes [list [expr {[lindex $two 1] - [lindex $one 2]}] [lindex $one 1] [lindex $two 1]]
+}
+set lane 0
+foreach entry [lsort -integer -index 0 $lanes] {
+    lassign $entry span from to
+    set lane_y [expr {$ring_y - 1.05 - $lane * 1.8}]
+    foreach i [list $from $to] {
+        set x [strip_x $i]
+        centered metal2 $x $pad_y(bottom) [expr {$strap_width - 0.1}] 0.9
+        cut via1 $x $pad_y(bottom) [list [expr {$strap_width - 0.2}] 0.8]
+        rect metal2 [expr {$x - 0.75}] $pad_y(bottom) [expr {$x + 0.75}] $lane_y
+    }
+    rect metal2 [expr {[strip_x $from] - 0.75}] [expr {$lane_y - 0.75}] [expr {[strip_x $to] + 0.75}] [expr {$lane_y + 0.75}]
+    incr lane
 }
 
 proc order {pin} {
@@ -432,11 +671,12 @@ foreach entry [lsort -integer -index 0 $ranked] {
     } else {
         error "net $name of $instance has no track"
     }
+    set width [wire_width $name]
     set y1 [expr {min($y, $end) - 0.2}]
     set y2 [expr {max($y, $end) + 0.2}]
     set chosen ""
     foreach x $choices {
-        if {![clash $x $y1 $y2 $name]} {
+        if {![clash $x $y1 $y2 $name $width]} {
             set chosen $x
             break
         }
@@ -444,14 +684,14 @@ foreach entry [lsort -integer -index 0 $ranked] {
     if {$chosen eq ""} {
         error "no riser position for $instance $terminal ($name) among $choices, last blocked by $::blocker"
     }
-    lappend risers [list $chosen $y1 $y2 $name]
+    lappend risers [list $chosen $y1 $y2 $name $width]
     lappend placed [list $instance $terminal $name $chosen $y $end $how]
 }
 
 # straps and gate bars
 foreach key [array names strap] {
     lassign [split $key ,] instance terminal
-    lassign $strap($key) y positions
+    lassign $strap($key) y positions wide
     set low [lindex $positions 0]
     set high [lindex $positions end]
     foreach pin $placed {
@@ -461,32 +701,30 @@ foreach key [array names strap] {
             set high [expr {max($high, $x)}]
         }
     }
-    rect metal2 [expr {$low - 0.19}] [expr {$y - 0.16}] [expr {$high + 0.19}] [expr {$y + 0.16}]
+    set height [expr {$wide ? 0.7 : 0.32}]
+    set via [expr {$wide ? 0.66 : 0.28}]
+    rect metal2 [expr {$low - 0.19}] [expr {$y - $height / 2.0}] [expr {$high + 0.19}] [expr {$y + $height / 2.0}]
     foreach x $positions {
-        centered metal1 $x $y 0.28 0.34
-        cut via1 $x $y 0.28
+        centered metal1 $x $y 0.28 [expr {$via + 0.06}]
+        cut via1 $x $y [list 0.28 $via]
     }
-}
-
-proc terminal {instance name} {
-    expr {[lindex $::net($instance) 0] eq $name ? "d" : "s"}
-}
-foreach {name pair} $joins {
-    lassign $pair left right
-    lassign $strap($left,[terminal $left $name]) y from
-    lassign $strap($right,[terminal $right $name]) other to
-    if {abs($y - $other) > 0.001} {error "$name: straps of $left and $right differ in height"}
-    rect metal2 [lindex $from end] [expr {$y - 0.16}] [lindex $to 0] [expr {$y + 0.16}]
 }
 
 # risers, their stacks and the channel
 foreach pin $placed {
     lassign $pin instance terminal name x y end how
     set type [lindex $how 0]
+    set width [wire_width $name]
+    set via [expr {$width - 0.2}]
     switch $type {
         strap {
-            centered metal2 $x $y 0.38 0.32
-            cut via2 $x $y 0.28
+            if {[lindex $how 1]} {
+                centered metal2 $x $y [expr {$via + 0.1}] 0.7
+                cut via2 $x $y [list $via 0.28]
+            } else {
+                centered metal2 $x $y 0.38 0.32
+                cut via2 $x $y 0.28
+            }
         }
         gate {
             lassign $how type pads bar
@@ -497,6 +735,9 @@ foreach pin $placed {
         }
         ring {
             stack $x $y
+        }
+        pad {
+            stack $x $y [expr {max(0.28, $via)}]
         }
         contact {
             # a snake's end contacts come without metal
@@ -518,18 +759,21 @@ foreach pin $placed {
     }
     set y1 [expr {min($y, $end) - 0.2}]
     set y2 [expr {max($y, $end) + 0.2}]
-    rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    rect metal3 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
     if {[info exists track($name)] && $end == $track($name)} {
-        cut via3 $x $end 0.32
+        cut via3 $x $end [expr {$width - 0.08}]
         lappend reach($name) $x
     }
 }
 
 # cell edges, supply rails and the links from the channel's supply tracks to the rails
 set left_edge -4.0
-set right_edge [expr {$bottom_right + 3.0}]
-rect metal3 $left_edge [expr {$rail_low - 2.5}] $right_edge [expr {$rail_low - 0.5}]
-rect metal3 $left_edge [expr {$rail_high + 0.5}] $right_edge [expr {$rail_high + 2.5}]
+set right_edge 0.0
+foreach instance [array names kind] {
+    set right_edge [expr {max($right_edge, $center_x($instance) + $half_x($instance) + 3.0)}]
+}
+rect metal3 $left_edge [expr {$rail_low - 0.5 - $rail_width}] $right_edge [expr {$rail_low - 0.5}]
+rect metal3 $left_edge [expr {$rail_high + 0.5}] $right_edge [expr {$rail_high + 0.5 + $rail_width}]
 foreach {name link rail} [list VDD -2.5 [expr {$rail_high + 1.0}] VSS -1.5 [expr {$rail_low - 1.0}]] {
     if {![info exists reach($name)]} continue
     lappend reach($name) $link
@@ -545,7 +789,8 @@ foreach name [array names reach] {
         if {[dict get $ports $name] eq "left"} {set low $left_edge} else {set high $right_edge}
     }
     set track_span($name) [list $low $high]
-    rect metal4 [expr {$low - 0.2}] [expr {$track($name) - 0.2}] [expr {$high + 0.2}] [expr {$track($name) + 0.2}]
+    set half [expr {$track_width($name) / 2.0}]
+    rect metal4 [expr {$low - $half}] [expr {$track($name) - $half}] [expr {$high + $half}] [expr {$track($name) + $half}]
 }
 foreach name [array names track_span] {
     lassign $track_span($name) low high
@@ -576,8 +821,8 @@ proc edge_port {name layer x y} {
     label $name c $layer
     port make
 }
-edge_port VDD metal3 [expr {$left_edge + 0.3}] [expr {$rail_high + 1.5}]
-edge_port VSS metal3 [expr {$left_edge + 0.3}] [expr {$rail_low - 1.5}]
+edge_port VDD metal3 [expr {$left_edge + 0.3}] [expr {$rail_high + 0.5 + $rail_width / 2.0}]
+edge_port VSS metal3 [expr {$left_edge + 0.3}] [expr {$rail_low - 0.5 - $rail_width / 2.0}]
 foreach {name side} $ports {
     set x [expr {$side eq "left" ? $left_edge + 0.2 : $right_edge - 0.2}]
     edge_port $name metal4 $x $track($name)
