@@ -38,6 +38,11 @@ set num_threads=1
 option numdgt=7
 
 op
+* the stack-top bias, whose spread the mismatch samples show
+let pcasc2_mv = 1000 * v(xdut.pcasc2)
+echo "pcasc2_mv = $&pcasc2_mv"
+let room6_mv = 1000 * (v(xdut.s6) - v(xdut.xtop))
+echo "room6_mv = $&room6_mv"
 let vmid = 0.5 * v(vdd)
 let vlo = vmid - 0.2
 let vhi = vmid + 0.2
@@ -45,9 +50,9 @@ set mid = "$&vmid"
 set lo = "$&vlo"
 set hi = "$&vhi"
 
-set nmos = ( xmb1 xmtail xmb2 xmb3 xmb4 xmb5 xmb6 xmnc xm10a xm10b xm11a xm11b xm7 xm7c xm9 xm9c xmr xmrc )
+set nmos = ( xmb1 xmtail xmb2 xmb3 xmb5 xmrs xmnc xm10a xm10b xm11a xm11b xm7 xm7c xm9 xm9c xmr xmrc )
 set pmos = ( xmpb xmp4 xmp5 xm3 xm4 )
-set pmos_lvt = ( xmpbc xmpc xmpc2 xm5a xm5b xm6 xm6c xm8 xm8c )
+set pmos_lvt = ( xmpbc xmpc xm6cr xm5a xm5b xm6 xm6c xm8 xm8c )
 set native = ( xm1 xm2 )
 save i(vddsense) v(ysource) i(vxsense) i(vzsense) i(vzsense2)
 foreach d $nmos

@@ -1,19 +1,18 @@
 # device sizes and nets, as in cells/ccii.spice
 # w is the total width, nf the fingers, parts the instances that share them for matching.
-# xmpb's 35 um is drawn as two fingers of the row's height; lvs adds parallel fingers.
+# xmpb's 42 um is drawn as two fingers of the row's height; lvs adds parallel fingers.
 # a dummy names the device whose fingers it copies in place of w and l.
 # resistors give width and total length; the snake's segments follow from the length.
 # a resistor of the strip array gives one strip's length instead, with its strips in
 # series as nf and in parallel as parts.
 set devices {
     xmb1    nfet     5     1      5  1 {IBA IBA VSS VSS}
-    xmtail  nfet     30    1      30 1 {tail IBA VSS VSS}
+    xmtail  nfet     35    1      35 1 {tail IBA VSS VSS}
     xmb2    nfet     2     1      2  1 {pbias IBA VSS VSS}
     xmb5    nfet     1.21  2      1  1 {pbias IBB branchdeg VSS}
     xmb3    nfet     2.42  2      1  1 {pcasc IBB pcascdeg VSS}
-    xmb4    nfet     0.5   1      1  1 {pcasc2 IBA VSS VSS}
-    xmb6    nfet     2.49  2      1  1 {pcasc2 IBB pcasc2deg VSS}
-    xmnc    nfet     0.5   14     1  1 {ncasc ncasc VSS VSS}
+    xmrs    nfet     14.14 2      1  1 {pcasc2 IBB rsdeg VSS}
+    xmnc    nfet     0.5   16     1  1 {ncasc ncasc VSS VSS}
     xmrc    nfet     7.06  0.5    1  1 {IBB ocasc rbottom VSS}
     xmr     nfet     28.28 2      2  1 {rbottom IBB rdeg VSS}
     xm11a   nfet     8     0.5    1  2 {first ncasc load1 VSS}
@@ -30,27 +29,28 @@ set devices {
     xm1     nvt      48    0.9    4  2 {fold1 Y tail VSS}
     xm2     nvt      48    0.9    4  2 {fold2 XS tail VSS}
     xmdummy nvt      24    0.9    2  2 {VSS VSS VSS VSS}
-    xmpb    pfet     35    1      2  1 {pdiode pbias VDD VDD}
+    xmpb    pfet     42    1      2  1 {pdiode pbias VDD VDD}
     xmpbc   pfet_lvt 20    0.7    1  1 {pbias pcasc pdiode VDD}
     xmpc    pfet_lvt 8     0.7    1  1 {pcasc pcasc pcascsource VDD}
-    xmpc2   pfet_lvt 0.5   0.35   1  1 {pcasc2 pcasc2 pcsource VDD}
-    xmp4    pfet     7     1      1  1 {ncasc pbias VDD VDD}
-    xmp5    pfet     11.9  1      1  1 {ocasc pbias VDD VDD}
-    xm3     pfet     280   1      14 2 {fold1 pbias VDD VDD}
-    xm4     pfet     280   1      14 2 {fold2 pbias VDD VDD}
+    xm6r    pfet_lvt 8.44  2      1  1 {d6r pcasc2 s6r VDD}
+    xm6cr   pfet_lvt 8     4      1  1 {pcasc2 pcasc2 d6r VDD}
+    xmp4    pfet     8.4   1      1  1 {ncasc pbias VDD VDD}
+    xmp5    pfet     14.28 1      1  1 {ocasc pbias VDD VDD}
+    xm3     pfet     385   1      14 2 {fold1 pbias VDD VDD}
+    xm4     pfet     385   1      14 2 {fold2 pbias VDD VDD}
     xm5a    pfet_lvt 40    0.7    4  2 {first pcasc fold1 VDD}
     xm5b    pfet_lvt 40    0.7    4  2 {mirror pcasc fold2 VDD}
-    xm6     pfet_lvt 68    0.85   4  2 {xtop first s6 VDD}
+    xm6     pfet_lvt 80    1      4  2 {xtop first s6 VDD}
     xm6c    pfet_lvt 240   0.35   16 2 {X pcasc2 xtop VDD}
-    xm8     pfet_lvt 68    0.85   4  2 {ztop first s8 VDD}
+    xm8     pfet_lvt 80    1      4  2 {ztop first s8 VDD}
     xm8c    pfet_lvt 240   0.35   16 2 {Z pcasc2 ztop VDD}
     xcdp    pfet_lvt 10    10     1  1 {VDD pcasc VDD VDD}
     xcdp2   pfet_lvt 10    10     1  1 {VDD pcasc2 VDD VDD}
     xrb5    res      0.69  441.92 1  1 {branchdeg VSS VSS}
     xrb3    res      0.69  221.15 1  1 {pcascdeg VSS VSS}
     xrpc    res      0.69  219    1  1 {VDD pcascsource VSS}
-    xrb6    res      0.69  214.77 1  1 {pcasc2deg VSS VSS}
-    xrpc2   res      0.69  280    1  1 {VDD pcsource VSS}
+    xrrs    res      0.69  78     1  1 {rsdeg VSS VSS}
+    xr6r    res      2.85  37.15  1  1 {VDD s6r VSS}
     xrd     res      0.69  316    1  1 {ocasc IBB VSS}
     xr10a   res      1.41  42     1  1 {deg1 VSS VSS}
     xr10b   res      1.41  42     1  1 {deg2 VSS VSS}
@@ -119,21 +119,21 @@ proc strip_order {center pairs} {
 # bottom row sets the gap to the next device; the input pair sits close inside one
 # thick-oxide area. a top group starts at a bottom device's left edge, after the group
 # before it, or centered between two bottom devices, and steps over a supply strap.
-# the pcasc2 group sits beside the stacks, where its replica will go.
+# the stack-top replica sits beside the stacks.
 set strip_owner [strip_order xrr {{xr6 xr8} {xr7 xr9}}]
 set bottom [concat {
     xmb5 xmb3 xmb1 xmb2 xmtail
     3 xmdummy_0 0.6 xm1_0 0.6 xm2_0 0.6 xm2_1 0.6 xm1_1 0.6 xmdummy_1 3
     xm10a_0 xm10b_0 xm10b_1 xm10a_1 xr10a xr10b xm11a_0 xm11b_0 xm11b_1 xm11a_1
     xcc
-} [centroid xmr {{xm7 xm9} {xm7c xm9c}} xm7d] {3 strips 3 xmrc xmb6 xmb4}]
+} [centroid xmr {{xm7 xm9} {xm7c xm9c}} xm7d] {3 strips 3 xmrc xmrs}]
 set top [list \
     {left xmb5 {xrb5 xrd xrpc}} \
-    {after 6 {xcdn xcdo xmnc}} \
+    {after 4 {xcdn xcdo xmnc}} \
     {after 3 {xcdp xmpb xmpbc xmpc xmp4 xmp5}} \
     {after 3 {xm3_0 xm4_0 xm4_1 xm3_1 xm5a_0 xm5b_0 xm5b_1 xm5a_1}} \
-    {after 3 {xrpc2 xrb6 xrb3}} \
-    {after 3 {xcdp2 xmpc2}} \
+    {after 3 {xr6r xrrs xrb3}} \
+    {after 3 {xcdp2 xm6cr xm6r}} \
     [list center {strips strips} [centroid "" {{xm6c xm8c} {xm6 xm8}}]]]
 set gap 1.5
 
@@ -143,8 +143,8 @@ set gap 1.5
 # leaves a track empty: the first node's wiring sets zx, so it keeps its neighbours apart.
 set tracks {
     {deg1 rdeg} {deg2 rbottom} {load2 xdeg} {load1 zdeg} xbottom zbottom IBA branchdeg
-    pcascdeg pcasc2deg IBB ncasc ocasc mirror {XS X} Z {tail s6} {Y s8} xtop ztop fold1
-    fold2 pcasc2 - first - pcasc pbias pcascsource {pdiode pcsource} VSS
+    pcascdeg rsdeg IBB ncasc ocasc mirror {XS X} Z {tail s6} {Y s8} xtop ztop fold1
+    fold2 pcasc2 - first - pcasc pbias {pcascsource d6r} {pdiode s6r} VSS
 }
 set heavy {s6 s8 xdeg zdeg xtop ztop xbottom zbottom X Z}
 set ports {Y left XS left IBA left IBB left X right Z right}
