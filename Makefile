@@ -18,10 +18,17 @@ deps:
 		$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 
-# the filter at tt: trim search, figures and the response plot
-filter: deps
-	$(PYTHON) -m athryx.benches filter_ac
-	$(PYTHON) -m athryx.plot build/run/filter_ac/tt build/response.png
+# the filter at tt on the conveyor as drawn and extracted, the netlist that signoff judges:
+# trim search, figures and the response plot
+FILTER_RUN := build/filter/spec/filter_ac/tt
+
+filter: deps layout model
+	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+	rm -rf build/filter
+	signoff sim signoff/athryx.toml filter_ac --corner tt --samples 0 --out build/filter
+	@grep -q "^\* ccii, extracted" $(FILTER_RUN)/cells.spice || { echo "the run did not simulate the extracted conveyor"; exit 1; }
+	@echo "conveyor netlist: extracted from build/layout/ccii.gds ($(FILTER_RUN)/cells.spice)"
+	$(PYTHON) -m athryx.plot $(FILTER_RUN) build/response.png
 
 test: pytest signoff
 
@@ -37,8 +44,8 @@ signoff: deps layout model
 	@echo "open items, signoff/pending:"
 	@cat signoff/pending
 
-# one bench at one corner while designing
-sim: deps model
+# one bench at one corner while designing, with the conveyor as drawn
+sim: deps layout model
 	signoff sim signoff/athryx.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # the datasheet's record, outside ci: make datasheet LABEL=D1

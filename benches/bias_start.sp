@@ -1,5 +1,5 @@
 bias start-up from a fast ramp, a slow ramp and a supply dip
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/ccii.spice
 .include ../cells/buffer.spice

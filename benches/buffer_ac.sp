@@ -1,5 +1,5 @@
 buffer loop gain, lag, noise, supply current and distortion
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/buffer.spice
 

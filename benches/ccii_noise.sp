@@ -1,5 +1,5 @@
 ccii z-port and input noise, each conveyor at its own bias currents and resistor
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/ccii.spice
 
 * supplies and common mode, noiseless

@@ -1,5 +1,5 @@
 ccii x-port impedance, each conveyor at its own bias and resistor
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/ccii.spice
 .include ../cells/bias.spice
 

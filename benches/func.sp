@@ -1,5 +1,5 @@
 athryx filter power-up with a pass-band and a stop-band tone at one trim code
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
 .include ../cells/ccii.spice
