@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MODEL_BUILD ?= build/models
 JOBS ?= 6
 
-.PHONY: all deps filter test pytest signoff sim datasheet parents layout layout-png model sweep spectrum
+.PHONY: all deps filter test pytest signoff sim datasheet parents layout layout-png model sweep spectrum passband-300
 
 all: filter
 
@@ -47,6 +47,11 @@ signoff: deps layout model
 # one bench at one corner while designing, with the conveyor as drawn
 sim: deps layout model
 	signoff sim signoff/athryx.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# passband gain over 300 mismatch samples at tt, outside ci; the design notes record it
+passband-300: deps layout model
+	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+	signoff sim signoff/athryx.toml filter_ac --corner tt --samples 300 --out build/passband-300
 
 # the datasheet's record, outside ci: make datasheet LABEL=D1
 datasheet: deps layout model
