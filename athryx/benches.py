@@ -12,7 +12,8 @@ import sys
 import numpy as np
 
 from . import measure
-from .deck import CONTROL_SETTINGS, KICK_SECONDS, LOOP_PROBES, Corner, bench_text, probe_path, run
+from .deck import (CONTROL_SETTINGS, KICK_SECONDS, LOOP_PROBES, Corner, SimulationError, bench_text, probe_path,
+                   run)
 from .spicedata import read_wrdata, vector
 
 TARGET_HZ = 2.0e6
@@ -29,7 +30,14 @@ KICK_STOP_SECONDS = 7e-6
 RING_CORNER_HZ = 20e6
 # the deck writes the noise totals only, and the datasheet plots the density too
 NOISE_SPECTRUM = "setplot previous\nwrdata filter_noise_spectrum.txt onoise_spectrum"
-PSRR_POINTS = {"1k": 1e3, "100k": 100e3, "1m": 1e6, "10m": 10e6}
+PSRR_POINTS = {"1k": 1e3, "100k": 100e3, "1m": 1e6, "10m": 10e6, "100m": 100e6}
+# adc input: the capacitor's voltage 1 ns before each track clock falls through mid-swing,
+# ahead of the switch's own charge injection, over one tone period at 10 MS/s
+SAMPLE_OFFSET_SECONDS = -1e-9
+SAMPLE_COUNT = 50
+SETTLE_SECONDS = 1e-6
+ADC_ELEMENTS = ("xtrack_n", "xtrack_p", "xreset_n", "vtrack", "vtrack_bar", "vreset", "rtrack", "rtrack_bar",
+                "rreset", "cw_track", "cw_track_bar", "cw_reset", "radc_common")
 
 
 def figure(name, value):
@@ -192,19 +200,91 @@ def filter_overload(corner):
     figure("thd_overload_db", measure.thd_db(overload))
 
 
-def filter_psrr(corner):
-    """Gain from a ripple on VDD to OUT, with IN and VCM quiet, at the best trim code."""
-    best, _, _ = search(corner, "filter_psrr")
-    (path,) = run(corner, "filter_psrr", bench_text("filter_psrr", corner, code=best))
+def held_record(path):
+    """Instants and values on the sampling capacitor at the end of each track, from a wrdata file."""
     data = read_wrdata(path)
-    freq = vector(data, "frequency", path)
-    rejection = vector(data, "v(out)", path) / vector(data, "v(vdd)", path)
+    return measure.held_samples(vector(data, "time", path), vector(data, "v(track)", path),
+                                vector(data, "v(sample)", path), SAMPLE_OFFSET_SECONDS)
+
+
+def static_load(text):
+    """filter_sampled.sp with its adc taken out and the 100 ohm joined to the 2 pF: the other decks' load.
+
+    The switches, clocks and the adc's vcm go, so that the run keeps no clock breakpoints.
+    """
+    lines, removed, joined = [], set(), 0
+    for line in text.splitlines():
+        tokens = line.split()
+        name = tokens[0].lower() if tokens else ""
+        if name in ADC_ELEMENTS:
+            removed.add(name)
+            continue
+        if name.startswith("xseries_resistor"):
+            if tokens[2] != "series":
+                raise SimulationError(f"the series resistor does not end at the switch: {line}")
+            line = " ".join(tokens[:2] + ["sample"] + tokens[3:])
+            joined += 1
+        lines.append(line)
+    missing = sorted(set(ADC_ELEMENTS) - removed)
+    if missing or joined == 0:
+        raise SimulationError(f"filter_sampled.sp lacks the adc elements that the static load removes: {missing}")
+    return "\n".join(lines) + "\n"
+
+
+def sampled_runs(corner, code, tone):
+    """Amplitude and SINAD of the samples of the switched and of the static load, by label.
+
+    The static run reads its capacitor at the switched run's instants. It has no kick, so
+    it takes filter_thd.sp's 5 ns step.
+    """
+    params = {"tone": tone}
+    (path,) = run(corner, "filter_sampled_switched", bench_text("filter_sampled", corner, code=code, params=params))
+    instants, switched = held_record(path.rename(path.with_name("filter_sampled_switched.txt")))
+    if instants.size < SAMPLE_COUNT or instants[-SAMPLE_COUNT] < SETTLE_SECONDS:
+        raise measure.MeasureError(f"{instants.size} samples, {SAMPLE_COUNT} needed after {SETTLE_SECONDS:g} s")
+    instants, switched = instants[-SAMPLE_COUNT:], switched[-SAMPLE_COUNT:]
+
+    control = "\n".join([CONTROL_SETTINGS, "option reltol=1e-4", "save v(sample)",
+                         f"tran 5n {instants[-1] + 5e-9:.6g} 0 5n", "wrdata filter_sampled.txt v(sample)"])
+    text = static_load(bench_text("filter_sampled", corner, code=code, params=params, control=control))
+    (path,) = run(corner, "filter_sampled_static", text)
+    path = path.rename(path.with_name("filter_sampled_static.txt"))
+    data = read_wrdata(path)
+    static = measure.values_at(vector(data, "time", path), vector(data, "v(sample)", path), instants)
+    return {"switched": measure.sampled_tone(instants, switched, TONE_HZ),
+            "static": measure.sampled_tone(instants, static, TONE_HZ)}
+
+
+def filter_sampled(corner):
+    """SINAD of the samples of a switched 2 pF reset to VCM, against the static load of the other benches.
+
+    Both runs take 0.4 Vpp at OUT with the static load, from the best code's gain.
+    """
+    best, gain = tone_gain(corner, "filter_sampled")
+    tones = sampled_runs(corner, best, 0.2 / gain)
+    for label, (amplitude, sinad) in tones.items():
+        figure(f"sample_vpp_{label}", 2 * amplitude)
+        figure(f"sinad_{label}_db", sinad)
+    figure("sinad_loss_db", tones["static"][1] - tones["switched"][1])
+
+
+def filter_psrr(corner):
+    """Gain from VDD to OUT, and from VCM to OUT, each in its own sweep with the rest quiet, best trim code.
+
+    VCM's gain is taken from the VCM pin, behind its 10 ohm.
+    """
+    best, _, _ = search(corner, "filter_psrr")
+    supply, common = run(corner, "filter_psrr", bench_text("filter_psrr", corner, code=best))
     figure("best_code", best)
-    for label, frequency in PSRR_POINTS.items():
-        figure(f"psrr_{label}_db", measure.gain_db(freq, rejection, frequency))
-    worst_hz, worst_db = measure.largest_gain(freq, rejection)
-    figure("psrr_worst_db", worst_db)
-    figure("psrr_worst_mhz", worst_hz / 1e6)
+    for prefix, path, source in (("psrr", supply, "v(vdd)"), ("vcm", common, "v(vcm)")):
+        data = read_wrdata(path)
+        freq = vector(data, "frequency", path)
+        gain = vector(data, "v(out)", path) / vector(data, source, path)
+        for label, frequency in PSRR_POINTS.items():
+            figure(f"{prefix}_{label}_db", measure.gain_db(freq, gain, frequency))
+        worst_hz, worst_db = measure.largest_gain(freq, gain)
+        figure(f"{prefix}_worst_db", worst_db)
+        figure(f"{prefix}_worst_mhz", worst_hz / 1e6)
 
 
 def filter_offset(corner):
@@ -327,6 +407,7 @@ BENCHES = {
     "filter_thd": filter_thd,
     "filter_overload": filter_overload,
     "filter_psrr": filter_psrr,
+    "filter_sampled": filter_sampled,
     "filter_offset": filter_offset,
     "func": func,
     "loops": loops,

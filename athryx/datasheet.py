@@ -56,8 +56,15 @@ RECORD_ROWS = [
     ("filter_psrr.psrr_100k_db", "supply rejection at 100 kHz", "VDD to OUT, IN quiet, best trim code", "dB"),
     ("filter_psrr.psrr_1m_db", "supply rejection at 1 MHz", "VDD to OUT, IN quiet, best trim code", "dB"),
     ("filter_psrr.psrr_10m_db", "supply rejection at 10 MHz", "VDD to OUT, IN quiet, best trim code", "dB"),
+    ("filter_psrr.psrr_100m_db", "supply rejection at 100 MHz", "VDD to OUT, IN quiet, best trim code", "dB"),
     ("filter_psrr.psrr_worst_db", "supply rejection, worst", "largest gain VDD to OUT, 1 kHz to 100 MHz", "dB"),
     ("filter_psrr.psrr_worst_mhz", "frequency of the worst supply rejection", "1 kHz to 100 MHz", "MHz"),
+] + [
+    (f"filter_psrr.vcm_{label}_db", f"VCM to OUT at {text}", "VCM pin to OUT, VDD and IN quiet, best trim code", "dB")
+    for label, text in (("1k", "1 kHz"), ("100k", "100 kHz"), ("1m", "1 MHz"), ("10m", "10 MHz"), ("100m", "100 MHz"))
+] + [
+    ("filter_psrr.vcm_worst_db", "VCM to OUT, largest", "largest gain VCM pin to OUT, 1 kHz to 100 MHz", "dB"),
+    ("filter_psrr.vcm_worst_mhz", "frequency of the largest VCM to OUT", "1 kHz to 100 MHz", "MHz"),
     ("filter_offset.offset_mv", "output offset", "V(OUT) - V(IN), IN at VCM through 1 kohm, 30 mismatch samples at tt",
      "mV"),
     ("thd_amplitude.class_a_vpp", "class-A output swing",

@@ -333,3 +333,78 @@ def class_a_limit_vpp(standing, signal_per_volt):
     if not signal_per_volt > 0 or not np.isfinite(signal_per_volt):
         raise MeasureError("the stage carries no signal current")
     return 2 * standing / signal_per_volt
+
+
+def held_samples(time, clock, held, offset):
+    """Instants and values of held at offset seconds from every falling edge of a track clock.
+
+    An edge is where the clock falls through the middle of its swing, interpolated between
+    the record's points, and a negative offset reads before it. An instant outside the
+    record gives no sample.
+    """
+    time, clock = _transient(time, clock)
+    _, held = _transient(time, held)
+    if not np.isfinite(offset):
+        raise MeasureError("the offset from the edge must be finite")
+    low, high = np.min(clock), np.max(clock)
+    if high - low <= 1e-3 * max(abs(high), abs(low), 1.0):
+        raise MeasureError("the track clock never toggles")
+    level = (low + high) / 2
+    above = clock > level
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (clock[falls] - level) / (clock[falls] - clock[falls + 1])
+    instants = time[falls] + fraction * (time[falls + 1] - time[falls]) + offset
+    instants = instants[(instants >= time[0]) & (instants <= time[-1])]
+    if instants.size == 0:
+        raise MeasureError("no track ends inside the record")
+    return instants, np.interp(instants, time, held)
+
+
+def values_at(time, signal, instants):
+    """A transient's values at the given instants, each inside the record."""
+    time, signal = _transient(time, signal)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise MeasureError("no instants to read")
+    if np.min(instants) < time[0] or np.max(instants) > time[-1]:
+        raise MeasureError("an instant lies outside the record")
+    return np.interp(instants, time, signal)
+
+
+def sampled_tone(instants, samples, frequency):
+    """Amplitude and SINAD in dB of a tone in uniform, coherent samples.
+
+    The record must hold a whole number of tone periods with every sample at its own
+    phase, so that the harmonics and the rest fall apart from the tone. The tone and the
+    dc level are fitted by least squares, and everything else counts as noise and distortion.
+    """
+    instants = np.asarray(instants, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if instants.ndim != 1 or instants.shape != samples.shape or instants.size < 8:
+        raise MeasureError("need at least 8 samples, each with its instant")
+    if not (np.all(np.isfinite(instants)) and np.all(np.isfinite(samples))):
+        raise MeasureError("a sample or an instant is not finite")
+    steps = np.diff(instants)
+    step = np.mean(steps)
+    if not step > 0 or np.max(np.abs(steps - step)) > 1e-3 * step:
+        raise MeasureError("the samples are not evenly spaced")
+    count = instants.size
+    cycles = frequency * count * step
+    whole = int(round(cycles))
+    if whole < 1 or abs(cycles - whole) > 1e-3:
+        raise MeasureError(f"the record holds {cycles:.4g} tone periods, not a whole number")
+    if 2 * whole >= count:
+        raise MeasureError("the tone lies at or above half the sample rate")
+    if np.gcd(whole, count) != 1:
+        raise MeasureError(f"{count} samples over {whole} periods repeat their phases")
+    phase = 2 * np.pi * frequency * (instants - instants[0])
+    basis = np.column_stack([np.ones(count), np.cos(phase), np.sin(phase)])
+    weights, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    residual = samples - basis @ weights
+    amplitude = np.hypot(weights[1], weights[2])
+    if amplitude <= 1e-9 * np.max(np.abs(samples)):
+        raise MeasureError("the samples hold no tone")
+    error_power = np.mean(residual**2)
+    if error_power <= 1e-20 * amplitude**2:
+        raise MeasureError("the samples hold nothing besides the tone, to rounding")
+    return float(amplitude), float(10 * np.log10(amplitude**2 / 2 / error_power))

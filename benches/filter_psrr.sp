@@ -1,4 +1,4 @@
-athryx filter supply rejection from VDD to OUT at one trim code
+athryx filter rejection from VDD and from VCM to OUT at one trim code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
@@ -16,9 +16,9 @@ athryx filter supply rejection from VDD to OUT at one trim code
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4) - 2*floor(code/8)}
 
-* supply with the ripple, and a quiet vcm through 10 ohm
+* supply, and vcm through 10 ohm, each rippled in its own sweep
 vsupply vdd 0 dc {vdd} ac 1
-vcommon vcm_source 0 dc {vdd/2}
+vcommon vcm_source 0 dc {vdd/2} ac 0
 rcommon vcm_source vcm 10
 
 * quiet input and trim pins through 1 kohm
@@ -44,5 +44,9 @@ set wr_vecnames
 option numdgt=10
 ac dec 50 1k 100meg
 wrdata filter_psrr.txt v(out) v(vdd)
+alter vsupply ac = 0
+alter vcommon ac = 1
+ac dec 50 1k 100meg
+wrdata filter_psrr_vcm.txt v(out) v(vcm)
 .endc
 .end

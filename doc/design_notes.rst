@@ -425,3 +425,276 @@ transistors give 66.7 uVrms and the model 68.5 uVrms; from 10 Hz to 100 MHz 95.2
 uVrms. At 1 MHz the densities are 34.1 and 35.2 nV/sqrt(Hz). Below 1 kHz the model reads
 high (859 against 749 nV/sqrt(Hz) at 100 Hz), because its 1/f parts are fitted from 1 kHz
 to 1 MHz; above 50 MHz it reads low, where the transistors' own poles are not in it.
+
+The ADC's input and the supply
+------------------------------
+
+The figures of this section come from `signoff sim signoff/athryx.toml BENCH --corner C
+--samples 0`, one bench at one corner, on the design of commit bfdf3d5 (conveyor
+extracted, rest schematic). No row judges them yet.
+
+filter_sampled (benches/filter_sampled.sp) drives the ADC's input as the ADC sees it. OUT
+goes through 100 ohm and a transmission gate onto 2 pF, which is reset to VCM between
+samples through a second switch. The clocks run at 10 MS/s with 1 ns edges through 100
+ohm: track from 0 to 50 ns, hold to 60 ns and reset from 60 to 95 ns of every period. The
+ADC's reset returns to the system VCM through its own 10 ohm. A 200 kHz tone gives 0.4 Vpp
+at OUT with the static load, from the best code's gain. After 1 us the bench keeps 50
+samples, one tone period, each at its own phase. A sample is the capacitor's voltage 1 ns
+before the track clock falls through mid-swing, so that the switch's own charge injection,
+which belongs to the ADC, stays out of it. The static reference is the same deck with the
+ADC's switches and clocks taken out and the 100 ohm joined to the 2 pF (the load of the
+other decks), read at the same instants. SINAD fits the dc level and the tone by least
+squares and counts the rest as noise and distortion (athryx.measure.sampled_tone).
+
+.. list-table:: filter_sampled, conveyor extracted, rest schematic
+   :header-rows: 1
+
+   * - corner
+     - code
+     - static (dB)
+     - switched (dB)
+     - sinad_loss_db
+     - switched (Vpp)
+     - CPU time (s)
+   * - tt
+     - 3
+     - 61.07
+     - 37.30
+     - 23.77
+     - 0.409
+     - 163
+   * - ss_cold
+     - 1
+     - 62.70
+     - 37.45
+     - 25.26
+     - 0.407
+     - 200
+   * - ss_hot
+     - 0
+     - 63.24
+     - 37.46
+     - 25.79
+     - 0.409
+     - 141
+   * - ff_cold
+     - 7
+     - 60.98
+     - 38.22
+     - 22.76
+     - 0.409
+     - 161
+   * - ff_hot
+     - 6
+     - 60.36
+     - 38.08
+     - 22.28
+     - 0.411
+     - 164
+
+The static figure equals filter_thd's THD at every corner of run G2 to 0.01 dB. The
+switched samples lose 22 to 26 dB, far from the aim of 3 dB, and the kick also raises
+their amplitude by about 2 to 3%. A measurement made outside the project's benches on the same
+filter gave 39.0 dB at tt with a switch that is not recorded. The figure depends on the
+switch, because a stronger switch draws the kick's charge faster. At tt a gate of standard
+devices 10 and 20 um wide gave 42.4 dB (2 ns step, read 5 ns after the edge), one 80 and
+160 um wide 40.4 dB and the gate of the deck 37.3 dB (both 0.5 ns). The ADC's network alone, driven from an ideal
+source, gives 80.0 dB at ss_cold, 88.5 dB at ss_hot, 92.7 dB at tt, 101.6 dB at ff_cold
+and 105.9 dB at ff_hot, so the loss is the filter's. The search takes 14 to 38 s of a
+corner's time, the switched run 107 to 135 s and the static run 12 to 24 s, which is
+about 14 CPU-minutes for the five corners, against an aim of 2 minutes a corner.
+
+filter_psrr now rings VDD and then VCM, each in its own sweep with the rest quiet, and
+prints VCM's gain from the VCM pin beside VDD's.
+
+.. list-table:: filter_psrr, gain to OUT in dB, conveyor extracted, rest schematic
+   :header-rows: 1
+
+   * - corner
+     - code
+     - VDD 1 kHz
+     - VDD 1 MHz
+     - VDD 10 MHz
+     - VDD 100 MHz
+     - VCM 1 kHz
+     - VCM 1 MHz
+     - VCM 10 MHz
+     - VCM 100 MHz
+     - VCM largest
+   * - tt
+     - 3
+     - -53.6
+     - -58.3
+     - -61.2
+     - -27.1
+     - -51.6
+     - -30.4
+     - -33.0
+     - -18.8
+     - -18.6 (91 MHz)
+   * - ss_cold
+     - 1
+     - -51.7
+     - -55.9
+     - -57.5
+     - -26.3
+     - -52.9
+     - -29.8
+     - -32.9
+     - -19.5
+     - -19.5 (100 MHz)
+   * - ss_hot
+     - 0
+     - -51.0
+     - -55.0
+     - -59.9
+     - -22.5
+     - -53.7
+     - -29.6
+     - -29.7
+     - -19.4
+     - -16.4 (76 MHz)
+   * - ff_cold
+     - 7
+     - -56.7
+     - -61.4
+     - -62.6
+     - -33.0
+     - -50.3
+     - -31.2
+     - -36.9
+     - -21.9
+     - -21.9 (100 MHz)
+   * - ff_hot
+     - 6
+     - -54.2
+     - -57.0
+     - -77.5
+     - -27.8
+     - -51.1
+     - -30.6
+     - -34.0
+     - -17.7
+     - -17.3 (91 MHz)
+
+VCM does not reach OUT at -9 dB at 1 MHz, as was expected when OUT was taken to follow VCM
+above f0, but at -30 dB. By the circuit's equations VCM enters N1 through R1 and R3 and N2
+through R2 and RQ with opposite signs, and the banks return to VSS, so it cancels to the
+match of those pairs (R3 is drawn 0.7% longer than R1, and RQ 2.6% shorter than R2).
+
+Neither aim for VDD is met: at least 60 dB to 1 MHz (51.0 to 56.7 dB at 1 kHz) and at
+least 40 dB at 100 MHz (22.5 to 33.0 dB). benches/filter_psrr_split.sp puts every block
+on its own VDD source and rings one at a time (the three conveyors, the buffer, the bias
+and both banks together). It ran at tt (code 3) and ss_hot (code 0), each from a scratch
+script that assembles the deck at the corner as the benches do, with the extracted
+conveyor. The six complex gains add up to filter_psrr's figure at every frequency given.
+
+.. list-table:: VDD of one block to OUT in dB, filter_psrr_split.sp, conveyor extracted, rest schematic
+   :header-rows: 1
+
+   * - block
+     - tt 1 kHz
+     - tt 1 MHz
+     - tt 10 MHz
+     - tt 100 MHz
+     - ss_hot 1 kHz
+     - ss_hot 1 MHz
+     - ss_hot 10 MHz
+     - ss_hot 100 MHz
+   * - CCII1
+     - -59.5
+     - -60.6
+     - -83.5
+     - -86.4
+     - -56.9
+     - -58.0
+     - -82.1
+     - -86.2
+   * - CCII2
+     - -100.3
+     - -58.3
+     - -68.3
+     - -46.9
+     - -97.1
+     - -56.3
+     - -63.4
+     - -43.4
+   * - CCII3
+     - -59.6
+     - -60.9
+     - -81.1
+     - -33.4
+     - -57.0
+     - -58.4
+     - -74.4
+     - -29.5
+   * - buffer
+     - -95.5
+     - -57.5
+     - -59.8
+     - -28.6
+     - -91.4
+     - -54.3
+     - -54.4
+     - -24.3
+   * - bias
+     - -97.8
+     - -66.1
+     - -57.9
+     - -44.7
+     - -93.8
+     - -63.2
+     - -53.5
+     - -43.3
+   * - banks
+     - -151.9
+     - -91.2
+     - -85.8
+     - -81.4
+     - -141.8
+     - -81.1
+     - -76.3
+     - -78.0
+   * - all
+     - -53.6
+     - -58.3
+     - -61.2
+     - -27.1
+     - -51.0
+     - -55.0
+     - -59.9
+     - -22.5
+
+The buffer's own supply path sets the figure at 100 MHz, and CCII3's adds to it. In the
+band CCII1 and CCII3 set it together, each about 6 dB under the sum. At 1 MHz the three
+conveyors and the buffer each give -54 to -61 dB.
+
+Failures met while the bench was built:
+
+- An `.if` block chose the switched or the static load from a parameter, and ngspice
+  stopped on parameters that the kit's model files name but never define (crdlm4 and
+  others), because `.if` makes it evaluate every `.param` of the deck. The static load is
+  now an edit of the deck's text by the bench (athryx.benches.static_load).
+- The first cut took two tone periods to settle, a 2 ns step and the clocks in both runs:
+  269 s for the switched run and 166 s for the static one at tt. The samples settle within
+  0.85 us at every corner (the static SINAD from 0.55 us still reads 0.6 dB low at
+  ss_hot), so the bench settles for 1 us. The static run drops the clocks, whose edges
+  forced short steps, takes a 5 ns step and reads at the switched run's instants.
+- The switched SINAD moved with the time step. With the standard gate at tt, a 2 ns step
+  gave 41.32 dB, 1 ns 40.56 dB and 0.5 ns 40.37 dB, and at ff_hot 1 ns gave 42.39 dB
+  against 43.12 dB at 0.25 ns. trtol of 1 at steps of 2.5 to 20 ns scattered from 38.6 to
+  42.2 dB at tt, and chgtol of 1e-16 at 2 ns gave 41.0 and 42.6 dB at ff_hot, so neither
+  buys a longer step. With the deck's gate, ff_hot reads 38.28 dB at 1 ns, 38.08 dB at 0.5
+  ns and 38.03 dB at 0.25 ns, and tt 37.20 and 37.30 dB at 1 and 0.5 ns, so the switched
+  run takes 0.5 ns.
+- A gate of standard devices 10 and 20 um wide, read 5 ns after the track edge, gave 61.4
+  dB from an ideal source at tt, about the static figure, from its charge injection and a
+  lag that varies over the swing. Reading 1 ns before the edge removes the injection, and
+  80 and 160 um wide gave 79.7 dB there.
+- The bench then read 36.6 dB at ss_cold, which was the switch and not the filter: at 1.62
+  V and -40 C the standard gate leaves a dead band around VCM and gives 36.7 dB from an
+  ideal source (an NMOS alone 15.0 dB). The gate is now of low-threshold devices
+  (nfet_01v8_lvt 80/0.15, pfet_01v8_lvt 320/0.35), 80.0 dB at ss_cold.
+- The reset NMOS of standard threshold left the capacitor 177 mV from VCM at the end of
+  the reset at ss_cold, since VCM sits 0.81 V under its gate there. A low-threshold NMOS
+  20 um wide leaves less than 1 uV at every corner.

@@ -77,6 +77,7 @@ def test_rows_carry_min_typ_max_limit_source_and_run(project):
     assert rows["butterworth_shape"][2:8] == ["0.0112", "0.0112", "0.0284", "dB", "at most 0.25 dB", "layout"]
     assert rows["supply rejection at 1 kHz"][2:5] == ["-56.1", "-53.3", "-50.5"]
     assert rows["supply rejection at 1 kHz"][6:] == ["none", "ccii extracted, rest schematic", "T1"]
+    assert rows["VCM to OUT at 1 MHz"][2:6] == ["-9.4", "-9", "-8.7", "dB"]
 
 
 def test_a_model_row_says_it_compares_the_model(project):

@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from athryx import benches, deck
@@ -138,3 +139,42 @@ def test_deck_timings_are_the_measurements():
     assert spice_number(deck_line("func", "vtone_low").split()[-1].rstrip(")")) == benches.TONE_HZ
     assert spice_number(deck_line("func", "vtone_high").split()[-1].rstrip(")")) == benches.STOP_TONE_HZ
     assert spice_number(deck_line("filter_thd", "vinput").split()[-1].rstrip(")")) == benches.TONE_HZ
+
+
+def test_sampled_deck_holds_one_coherent_tone_period_after_settling():
+    track = re.search(r"pulse\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+)\)", deck_line("filter_sampled", "vtrack"))
+    delay, rise, fall, width, period = (spice_number(value) for value in track.groups())
+    assert spice_number(deck_line("filter_sampled", "vinput").split()[-1].rstrip(")")) == benches.TONE_HZ
+    assert benches.SAMPLE_COUNT * period * benches.TONE_HZ == pytest.approx(1)
+    assert rise / 2 + width + fall / 2 == pytest.approx(50e-9)
+    stop = spice_number(deck_line("filter_sampled", "tran").split()[2])
+    instants = delay + rise + width + fall / 2 + benches.SAMPLE_OFFSET_SECONDS + period * np.arange(1000)
+    instants = instants[instants <= stop]
+    assert instants.size >= benches.SAMPLE_COUNT
+    assert instants[-benches.SAMPLE_COUNT] >= benches.SETTLE_SECONDS
+    assert instants[-benches.SAMPLE_COUNT - 1] < benches.SETTLE_SECONDS
+
+
+def test_sampled_deck_has_every_element_that_the_static_load_removes():
+    names = {line.split()[0] for line in (DECKS / "filter_sampled.sp").read_text().splitlines() if line.strip()}
+    assert set(benches.ADC_ELEMENTS) <= names
+
+
+def subckt_lines(text, name):
+    match = re.search(rf"(?ims)^\.subckt {name}\b.*?^\.ends", text)
+    assert match, f"no subckt {name}"
+    return [line.split() for line in match.group(0).splitlines()
+            if line.strip() and not line.startswith("*") and not line.lower().startswith(".ends")]
+
+
+@pytest.mark.parametrize("cell", ["integrator", "athryx_lpf"])
+def test_split_supply_copies_follow_cells(cell):
+    """filter_psrr_split.sp's copies, with every supply pin named VDD again, are the cells."""
+    split = (DECKS / "filter_psrr_split.sp").read_text()
+    lines = []
+    for tokens in subckt_lines(split, f"{cell}_split"):
+        tokens = ["VDD" if token.upper().startswith("VDD_") else token for token in tokens]
+        tokens = [token[: -len("_split")] if token.endswith("_split") else token for token in tokens]
+        lines.append([token for index, token in enumerate(tokens)
+                      if token != "VDD" or tokens[index - 1] != "VDD"])
+    assert lines == subckt_lines((ROOT / "cells" / f"{cell}.spice").read_text(), cell)

@@ -1,13 +1,14 @@
 import shutil
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from athryx import distortion, measure, post
-from athryx.benches import _device_totals, tian_file_pair
-from athryx.deck import SimulationError, parent_cells
+from athryx.benches import _device_totals, held_record, static_load, tian_file_pair
+from athryx.deck import SimulationError, bench_text, parent_cells
 from athryx.spicedata import DataError, read_wrdata
 
 ROOT = Path(__file__).parent.parent
@@ -441,12 +442,18 @@ def test_largest_gain_takes_the_peak_wherever_it_lies():
         measure.largest_gain(freq, broken)
 
 
-def test_psrr_deck_rings_the_supply_only():
+def test_psrr_deck_rings_the_supply_then_vcm():
     lines = (ROOT / "benches" / "filter_psrr.sp").read_text().lower().splitlines()
     sources = {line.split()[0]: line for line in lines if line.startswith("v")}
-    assert "ac 1" in sources["vsupply"]
-    assert all(" ac" not in line for name, line in sources.items() if name != "vsupply")
-    assert any(line.startswith("wrdata filter_psrr.txt v(out) v(vdd)") for line in lines)
+    assert "ac 1" in sources["vsupply"] and "ac 0" in sources["vcommon"]
+    assert all(" ac" not in line for name, line in sources.items() if name not in ("vsupply", "vcommon"))
+    control = lines[lines.index(".control"):lines.index(".endc")]
+    sweeps = [number for number, line in enumerate(control) if line.startswith("ac ")]
+    assert len(sweeps) == 2
+    between = control[sweeps[0]:sweeps[1]]
+    assert "alter vsupply ac = 0" in between and "alter vcommon ac = 1" in between
+    assert control[sweeps[0] + 1] == "wrdata filter_psrr.txt v(out) v(vdd)"
+    assert control[sweeps[1] + 1] == "wrdata filter_psrr_vcm.txt v(out) v(vcm)"
 
 
 # output offset
