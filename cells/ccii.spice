@@ -2,14 +2,14 @@
 
 * first-stage bias
 xmb1 IBA IBA VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=5 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; iba reference diode, 1 um fingers like every copy of it
-xmtail tail IBA VSS VSS sky130_fd_pr__nfet_01v8 w=35 l=1 nf=35 ad=5.22 as=5.22 pd=46.44 ps=46.44 ; 70 uA, 35 uA a side, gm1 holds zx against xm6's larger gate
+xmtail tail IBA VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=30 ad=4.35 as=4.64 pd=38.7 ps=41.28 ; 60 uA, 30 uA a side for the input noise and zx
 xmb2 pbias IBA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; 4 uA, the folding sources' share that carries the tail
 xmb5 pbias IBB branchdeg VSS sky130_fd_pr__nfet_01v8 w=1.21 l=2 ad=0.3509 as=0.3509 pd=3 ps=3 ; 0.9 uA copy of xmr, the v/r share that becomes the 10 uA cascode branch
 xrb5 branchdeg VSS VSS sky130_fd_pr__res_high_po w=0.69 l=441.92 ; xrr scaled to the same drop
 
-* the diode is cascoded like xm3 so that the 1:9.2 copy holds at any vds3. without it
+* the diode is cascoded like xm3 so that the 1:8 copy holds at any vds3. without it
 * the branch current fell to 2 uA at ss_cold.
-xmpb pdiode pbias VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=1 ad=12.18 as=12.18 pd=84.58 ps=84.58 ; 1/9.17 of xm3, regular vth so that pbias leaves xm3 its vds
+xmpb pdiode pbias VDD VDD sky130_fd_pr__pfet_01v8 w=35 l=1 ad=10.15 as=10.15 pd=70.58 ps=70.58 ; one eighth of xm3, regular vth so that pbias leaves xm3 its vds
 xmpbc pbias pcasc pdiode VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.7 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; current density of xm5a
 
 * vds of the folding sources is a v/r current times a poly resistor, 0.18 V at tt and
@@ -30,9 +30,9 @@ xr6r VDD s6r VSS sky130_fd_pr__res_high_po w=2.85 l=37.15 ; the array's five str
 xm6r d6r pcasc2 s6r VDD sky130_fd_pr__pfet_01v8_lvt w=8.44 l=2 nf=1 ad=2.4476 as=2.4476 pd=17.46 ps=17.46 ; xm6's w/l over 19, 17 um2
 xm6cr pcasc2 pcasc2 d6r VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; long, 32 um2, sets how the room is split
 
-xmp4 ncasc pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=1 ad=2.436 as=2.436 pd=17.38 ps=17.38 ; 1 uA
-xmnc ncasc ncasc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long diode, about 1.1 V for the load cascodes, so xm10a keeps its room at ff_cold
-xmp5 ocasc pbias VDD VDD sky130_fd_pr__pfet_01v8 w=14.28 l=1 ad=4.1412 as=4.1412 pd=29.14 ps=29.14 ; 1.8 uA through xrd into the ibb reference
+xmp4 ncasc pbias VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 1.1 uA
+xmnc ncasc ncasc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long diode, about 1.1 V for the load cascodes, so xm10a keeps its room at ff_cold
+xmp5 ocasc pbias VDD VDD sky130_fd_pr__pfet_01v8 w=11.9 l=1 ad=3.451 as=3.451 pd=24.38 ps=24.38 ; 1.8 uA through xrd into the ibb reference
 
 * output cascode gates sit about 0.28 V above the sink gates. a diode here did not follow
 * the sinks' threshold at ss_cold and left them 0.2 V into triode.
@@ -43,8 +43,8 @@ xm1 fold1 Y tail VSS sky130_fd_pr__nfet_03v3_nvt w=48 l=0.9 nf=4 ad=6.96 as=10.4
 xm2 fold2 XS tail VSS sky130_fd_pr__nfet_03v3_nvt w=48 l=0.9 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 ; matched to xm1
 
 * folding sources and cascodes
-xm3 fold1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=385 l=1 nf=14 ad=55.825 as=63.8 pd=389.06 ps=444.64 ; 45 uA, regular vth and wide for vdsat 0.1 V at ff_hot under xm5a
-xm4 fold2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=385 l=1 nf=14 ad=55.825 as=63.8 pd=389.06 ps=444.64 ; matched to xm3
+xm3 fold1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=280 l=1 nf=14 ad=40.6 as=46.4 pd=284.06 ps=324.64 ; 40 uA, regular vth and wide for vdsat 0.1 V at ff_hot under xm5a
+xm4 fold2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=280 l=1 nf=14 ad=40.6 as=46.4 pd=284.06 ps=324.64 ; matched to xm3
 xm5a first pcasc fold1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.7 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 10 uA branch, wide for a low vdsat at ff_hot
 xm5b mirror pcasc fold2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.7 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; matched to xm5a
 

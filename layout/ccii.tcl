@@ -1,18 +1,18 @@
 # device sizes and nets, as in cells/ccii.spice
 # w is the total width, nf the fingers, parts the instances that share them for matching.
-# xmpb's 42 um is drawn as two fingers of the row's height; lvs adds parallel fingers.
+# xmpb's 35 um is drawn as two fingers of the row's height; lvs adds parallel fingers.
 # a dummy names the device whose fingers it copies in place of w and l.
 # resistors give width and total length; the snake's segments follow from the length.
 # a resistor of the strip array gives one strip's length instead, with its strips in
 # series as nf and in parallel as parts.
 set devices {
     xmb1    nfet     5     1      5  1 {IBA IBA VSS VSS}
-    xmtail  nfet     35    1      35 1 {tail IBA VSS VSS}
+    xmtail  nfet     30    1      30 1 {tail IBA VSS VSS}
     xmb2    nfet     2     1      2  1 {pbias IBA VSS VSS}
     xmb5    nfet     1.21  2      1  1 {pbias IBB branchdeg VSS}
     xmb3    nfet     2.42  2      1  1 {pcasc IBB pcascdeg VSS}
     xmrs    nfet     14.14 2      1  1 {pcasc2 IBB rsdeg VSS}
-    xmnc    nfet     0.5   16     1  1 {ncasc ncasc VSS VSS}
+    xmnc    nfet     0.5   14     1  1 {ncasc ncasc VSS VSS}
     xmrc    nfet     7.06  0.5    1  1 {IBB ocasc rbottom VSS}
     xmr     nfet     28.28 2      2  1 {rbottom IBB rdeg VSS}
     xm11a   nfet     8     0.5    1  2 {first ncasc load1 VSS}
@@ -29,15 +29,15 @@ set devices {
     xm1     nvt      48    0.9    4  2 {fold1 Y tail VSS}
     xm2     nvt      48    0.9    4  2 {fold2 XS tail VSS}
     xmdummy nvt      24    0.9    2  2 {VSS VSS VSS VSS}
-    xmpb    pfet     42    1      2  1 {pdiode pbias VDD VDD}
+    xmpb    pfet     35    1      2  1 {pdiode pbias VDD VDD}
     xmpbc   pfet_lvt 20    0.7    1  1 {pbias pcasc pdiode VDD}
     xmpc    pfet_lvt 8     0.7    1  1 {pcasc pcasc pcascsource VDD}
     xm6r    pfet_lvt 8.44  2      1  1 {d6r pcasc2 s6r VDD}
     xm6cr   pfet_lvt 8     4      1  1 {pcasc2 pcasc2 d6r VDD}
-    xmp4    pfet     8.4   1      1  1 {ncasc pbias VDD VDD}
-    xmp5    pfet     14.28 1      1  1 {ocasc pbias VDD VDD}
-    xm3     pfet     385   1      14 2 {fold1 pbias VDD VDD}
-    xm4     pfet     385   1      14 2 {fold2 pbias VDD VDD}
+    xmp4    pfet     7     1      1  1 {ncasc pbias VDD VDD}
+    xmp5    pfet     11.9  1      1  1 {ocasc pbias VDD VDD}
+    xm3     pfet     280   1      14 2 {fold1 pbias VDD VDD}
+    xm4     pfet     280   1      14 2 {fold2 pbias VDD VDD}
     xm5a    pfet_lvt 40    0.7    4  2 {first pcasc fold1 VDD}
     xm5b    pfet_lvt 40    0.7    4  2 {mirror pcasc fold2 VDD}
     xm6     pfet_lvt 80    1      4  2 {xtop first s6 VDD}
@@ -129,7 +129,7 @@ set bottom [concat {
 } [centroid xmr {{xm7 xm9} {xm7c xm9c}} xm7d] {3 strips 3 xmrc xmrs}]
 set top [list \
     {left xmb5 {xrb5 xrd xrpc}} \
-    {after 4 {xcdn xcdo xmnc}} \
+    {after 6 {xcdn xcdo xmnc}} \
     {after 3 {xcdp xmpb xmpbc xmpc xmp4 xmp5}} \
     {after 3 {xm3_0 xm4_0 xm4_1 xm3_1 xm5a_0 xm5b_0 xm5b_1 xm5a_1}} \
     {after 3 {xr6r xrrs xrb3}} \
