@@ -66,8 +66,11 @@ Pins
      - supply
      - 1.62 to 1.98 V
    * - VCM
-     - input
-     - common-mode reference, VDD/2 from the system through at most 10 ohm
+     - input and return
+     - mid-supply, VDD/2 from the system. It is not a high-impedance reference: R1, R2 and RQ
+       return their signal current through it (up to 0.29 mA at the peak of the swing), and
+       CCII3's Y sits on it, so its source must stay under 10 ohm and quiet, since its noise reaches OUT
+       (VCM to OUT in the table)
    * - IN
      - input
      - signal, VCM +/- 0.2 V, driven through 1 kohm
