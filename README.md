@@ -36,7 +36,7 @@ with real ones each G becomes Ai/(R + Zx).
 
 | cell | file | contents |
 |---|---|---|
-| ccii | cells/ccii.spice | op-amp follower with a duplicated class-A output stage (X and Z), native NMOS input pair, folded cascode |
+| ccii | cells/ccii.spice | op-amp follower with a duplicated class-A output stage (X and Z), native NMOS input pair, folded cascode, the stacks' cascode gate from a replica of the stack's top |
 | buffer | cells/buffer.spice | two-stage Miller follower for R3 and the ADC load |
 | bias | cells/bias.spice | beta multiplier with start-up, V/R reference, filtered PMOS outputs |
 | trimcap | cells/trimcap.spice | MIM bank C_nom (0.769 + 0.0785 code), NMOS bottom-plate switches, local inverters |
@@ -166,20 +166,22 @@ Two commands do all the set-up and the work on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make filter` | installs the Python packages if missing, runs the trim search of the whole filter at tt, prints its figures and writes `build/response.png` |
+| `make filter` | installs the Python packages if missing, draws the conveyor, runs the trim search of the whole filter at tt through `signoff sim` on the conveyor as drawn and extracted, prints its figures and the netlist that it ran, and writes `build/response.png` |
 | `make test` | installs the Python packages if missing, runs the unit tests (`pytest`), then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws the conveyor with Magic from `layout/ccii.tcl` into `build/layout/ccii.gds` |
 | `make model` | compiles models/ccii.va and models/buffer.va with OpenVAF into `build/models/` |
 | `make parents` | writes benches/parents_loops.spice and benches/parents_kick.spice again from cells/ |
 | `make layout-png` | draws the built conveyor to `doc/ccii_layout.png` with KLayout |
+| `make passband-300` | the passband gain over 300 mismatch samples at tt, outside CI, into build/passband-300 |
 | `make datasheet LABEL=D1` | the datasheet's record, outside CI: its benches with `signoff sim`, four at once, then `doc/datasheet_figures.csv` and the curves in doc/ |
 
 The datasheet's table is written by `python3 -m athryx.datasheet table RUN_LABEL [SPEC_FOLDER ...]`
 into doc/datasheet_table.rst, from the rows of signoff/athryx.toml with the values of a signoff
 run (build/signoff/athryx/spec unless folders are named) and from the record's figures.
 
-`make sim BENCH=filter_noise CORNER=ss_hot` runs one bench at one corner, without mismatch
-samples, while designing. `.ci/run` installs what CI needs and calls `make test`.
+`make sim BENCH=filter_noise CORNER=ss_hot` draws the conveyor and builds the models, then
+runs one bench at one corner, without mismatch samples, while designing. `.ci/run` installs
+what CI needs, runs `make sim BENCH=func` on the clean checkout and calls `make test`.
 
 Four configurations are signed off. signoff/athryx.toml holds the specification's rows (the
 locked signoff/athryx.limits.toml) and the project's own rows at the five corners of the
@@ -198,7 +200,12 @@ configuration.
 ### Whole-filter benches
 
 Every whole-filter bench is a plain ngspice deck in benches/: filter_ac.sp, filter_noise.sp,
-filter_thd.sp, func.sp, loops.sp, kick.sp and idle.sp. Each holds the filter with its bench
+filter_thd.sp, func.sp, loops.sp, kick.sp, idle.sp, filter_psrr.sp, filter_offset.sp and
+filter_sampled.sp. filter_sampled.sp puts OUT through 100 ohm and a transmission gate onto
+2 pF that is reset to VCM between samples, at 10 MS/s with a 50 ns track, and its bench
+compares the SINAD of the held samples with that of the same deck on the static load
+(sinad_loss_db). filter_psrr_split.sp, run by hand, gives each block its own supply so
+that the path from each block's VDD to OUT is seen apart. Each holds the filter with its bench
 (the supply, VCM through 10 ohm, IN and the trim pins through 1 kohm, and the ADC load of
 100 ohm and 2 pF) and writes its results with wrdata into the folder it runs in. A deck runs
 by hand at the kit's typical corner, 27 C and 1.8 V:
