@@ -27,7 +27,7 @@ xrpc VDD pcascsource VSS sky130_fd_pr__res_high_po w=0.69 l=219 ; 104 kohm, set 
 xmrs pcasc2 IBB rsdeg VSS sky130_fd_pr__nfet_01v8 w=14.14 l=2 nf=1 ad=4.1006 as=4.1006 pd=28.86 ps=28.86 ; half of xmr, the stack's current over 19
 xrrs rsdeg VSS VSS sky130_fd_pr__res_high_po w=0.69 l=78 ; twice xrr, the same drop
 xr6r VDD s6r VSS sky130_fd_pr__res_high_po w=2.85 l=37.15 ; the array's five strips as one, with one pair of heads about 19 x xr6
-xm6r d6r pcasc2 s6r VDD sky130_fd_pr__pfet_01v8_lvt w=8.44 l=2 nf=1 ad=2.4476 as=2.4476 pd=17.46 ps=17.46 ; xm6's w/l over 19, 17 um2
+xm6r d6r pcasc2 s6r VDD sky130_fd_pr__pfet_01v8_lvt w=8.44 l=2 nf=1 ad=2.4476 as=2.4476 pd=17.46 ps=17.46 ; xm6's w/l over 19, 17 um2, long for matching
 xm6cr pcasc2 pcasc2 d6r VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; long, 32 um2, sets how the room is split
 
 xmp4 ncasc pbias VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 1.1 uA
@@ -63,7 +63,7 @@ xr10b deg2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42 ; matched to xr10a
 xcc load1 X sky130_fd_pr__cap_mim_m3_1 w=35 l=35 ; 2.5 pF. 0.8 pF left 23 degrees at ff_hot once the layout's wire load was added
 
 * x stack
-xm6 xtop first s6 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 ; 112 uA at tt. l of 1 um for a low gds near the edge, which sets the hd2 of the copy
+xm6 xtop first s6 VDD sky130_fd_pr__pfet_01v8_lvt w=68 l=0.85 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 ; 112 uA at tt. l of 0.85 um and 58 um2 against its flicker, which reaches z unsuppressed
 xr6_1 VDD s6 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43 ; 247 ohm, four of the array's 990 ohm strips in parallel, a short drop that leaves m6 its room at the positive peak
 xr6_2 VDD s6 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
 xr6_3 VDD s6 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
@@ -75,7 +75,7 @@ xr7_1 xdeg r7_1 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43 ; 2 kohm in two stri
 xr7_2 r7_1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
 
 * z stack, a copy of the x stack
-xm8 ztop first s8 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 ; copy of xm6
+xm8 ztop first s8 VDD sky130_fd_pr__pfet_01v8_lvt w=68 l=0.85 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 ; copy of xm6
 xr8_1 VDD s8 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43 ; copy of xr6
 xr8_2 VDD s8 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43
 xr8_3 VDD s8 VSS sky130_fd_pr__res_high_po w=2.85 l=7.43

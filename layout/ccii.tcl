@@ -40,9 +40,9 @@ set devices {
     xm4     pfet     280   1      14 2 {fold2 pbias VDD VDD}
     xm5a    pfet_lvt 40    0.7    4  2 {first pcasc fold1 VDD}
     xm5b    pfet_lvt 40    0.7    4  2 {mirror pcasc fold2 VDD}
-    xm6     pfet_lvt 80    1      4  2 {xtop first s6 VDD}
+    xm6     pfet_lvt 68    0.85   4  2 {xtop first s6 VDD}
     xm6c    pfet_lvt 240   0.35   16 2 {X pcasc2 xtop VDD}
-    xm8     pfet_lvt 80    1      4  2 {ztop first s8 VDD}
+    xm8     pfet_lvt 68    0.85   4  2 {ztop first s8 VDD}
     xm8c    pfet_lvt 240   0.35   16 2 {Z pcasc2 ztop VDD}
     xcdp    pfet_lvt 10    10     1  1 {VDD pcasc VDD VDD}
     xcdp2   pfet_lvt 10    10     1  1 {VDD pcasc2 VDD VDD}
