@@ -8,7 +8,8 @@ which are not kept. The sections up to Crossings are the first cut, on schematic
 final figures name run F2; the later sections are the drawn conveyor's, whose final
 figures name run G1, with the conveyor extracted from its layout. The sections on the
 model name run G2, which gives every figure of run G1 again, and the records named there.
-The README holds run G2's table.
+The sections from Margins on name run G3, on the conveyor with the stack-top replica, and
+the README holds run G3's table.
 
 Conveyor
 --------
@@ -304,7 +305,7 @@ operating points at tt.
 =========  ========================  ============================================  ==============
 resistor   before                    after                                         ohm at tt
 =========  ========================  ============================================  ==============
-xr6, xr8   w = 2.85, l = 0.6 um      four strips in parallel (m = 4)               211.6 to 247.4
+xr6, xr8   w = 2.85, l = 0.6 um      four strips in parallel (xr6_1 to xr6_4)      211.6 to 247.4
 xr7, xr9   w = 2.85, l = 16.12 um    two strips in series (xr7_1, xr7_2)           1979 to 1979
 xrr        w = 2.85, l = 163.41 um   nineteen strips in series (xrr_1 to xrr_19)   18756 to 18801
 =========  ========================  ============================================  ==============
@@ -506,6 +507,185 @@ transistors give 66.7 uVrms and the model 68.5 uVrms; from 10 Hz to 100 MHz 95.2
 uVrms. At 1 MHz the densities are 34.1 and 35.2 nV/sqrt(Hz). Below 1 kHz the model reads
 high (859 against 749 nV/sqrt(Hz) at 100 Hz), because its 1/f parts are fitted from 1 kHz
 to 1 MHz; above 50 MHz it reads low, where the transistors' own poles are not in it.
+
+Margins
+-------
+
+The filter of run G2 met every locked row, but its main figure had no margin (79.8 uVrms
+at ss_hot against 80) and three project rows failed. One cause lay under all three: the
+split of the 0.61 V between VDD and the top of X's swing at ss_hot, between M6 and its
+cascode M6c, was set by a fixed bias that neither followed the stack over the corners nor
+held still over mismatch. This section covers the redesign, run G3 gives its final
+figures, and single runs named below were made with `signoff sim` on the schematic
+conveyor (a configuration without the conveyor's layout key, not kept) unless they say
+extracted.
+
+Budgets
+~~~~~~~
+
+Supply current at tt, from a transient of the whole filter with each block on its own
+supply (scratch deck, not kept). The bias figure contains the 75 uA that its outputs
+deliver to the conveyors and the buffer.
+
+======  =======  ==================================================================
+block   uA       parts
+======  =======  ==================================================================
+CCII1   320      first stage about 89 (60 uA tail, two 10 uA branches, bias copies),
+                 X and Z stacks 2 x 112, replica 6
+CCII2   429      first stage about 89, stacks 2 x 164, replica 9
+CCII3   320      as CCII1
+buffer  299      140 uA tail, 125 uA class-A source, references
+bias    98       75 uA of it delivered to the blocks' bias inputs
+pulls   0.2      set aside for the logic pins' pulls of the modes
+total   1467     budget 1350, locked limit 1500
+======  =======  ==================================================================
+
+The budget of 1.35 mA rested on the buffer's class-AB output and thin-oxide input pair,
+which idle on about 100 uA less than today's class-A buffer; that buffer is not in this
+design yet, so the sum stands at 1.467 mA, within the specification's 1.5 mA (idle, run
+G3 gives the figure of the idle bench).
+
+Output noise at ss_hot by device group (filter_noise with every device's integrated
+contribution, schematic conveyor).
+
+=========================  ===============  ===============
+group                      run G3 (uVrms)   run G2 (uVrms)
+=========================  ===============  ===============
+CCII1                      40.8             41.4
+CCII2                      41.1             41.5
+CCII3                      40.5             41.1
+buffer                     24.8             24.8
+R1, R2, R3, RQ             24.7             24.7
+bias                       3.9              3.8
+total                      78.9             79.8
+=========================  ===============  ===============
+
+In run G2's conveyor on the schematic, each of CCII1's M6 and M8 gave 16.8 uVrms, its
+input devices 13.7 each, its sinks with their resistors 13.6 each and its fold sources 9
+each, the channels' thermal noise making most of each. The budget of 72 needs about 1100 uV2 out of 6230: the buffer's
+thin-oxide pair at 12 uVrms would take 470 of it (about 75.9 uVrms), and the rest must
+come from the stacks, which the items below could not find.
+
+Stack-top replica
+~~~~~~~~~~~~~~~~~
+
+pcasc2 now comes from a replica of the stack's top. xr6r, xm6r and xm6cr copy R6, M6 and
+M6c at 1/19 of the stack's current, which xmrs (half of xmr, degenerated to the same drop)
+draws from IBB, so the replica follows the V/R current as the stacks do. Both replica
+gates sit on pcasc2, as in a wide-swing cascode bias: xm6r runs in triode, and xm6cr is
+long (8 by 4 um), so that its source-gate voltage exceeds M6c's by about the step that M6
+needs above VDSAT. M6's room then follows its own threshold and overdrive, which the old
+bias (a V/R current in a 133 kohm resistor below a small diode) did not.
+
+- Least VDS - VDSAT of M6 and of M6c over Y at VCM +/- 0.2 V (Z following Y, a scratch copy
+  of ccii_dc's sweep, not kept), replica at
+  1/9.5 of the stack's current: M6 98 to 147 mV and M6c 63 to 252 mV over the five
+  corners, against 179 to 239 mV and -26 to 205 mV with the old bias. The room that ss_hot
+  lacks moved from M6c to M6, as intended, but tt now gives M6 125 mV instead of 191 mV,
+  and THD at tt fell from -61.1 to -57.0 dB (HD2).
+- M6c and M8c at 340 by 0.5 um against DIBL, with the replica narrowed to keep the
+  split: M6 180 mV at tt and THD -63.6 dB, but M6c -10.6 mV at ss_hot, since the longer
+  cascode needs more source-gate voltage there.
+- M6 and M8 at 136 by 0.85 um with R6 and R8 doubled, for more room and less noise: Zx
+  at 2 MHz rose to 90 ohm at ss_hot (from 53), because at 0.2 I_out M6 is in weak
+  inversion and the wider gate only adds to the first node; R6's own thermal noise
+  (10.9 uVrms each) took back what the degeneration gave (M6 13.5 uVrms), and the noise
+  at ss_hot fell only from 79.8 to 78.4 uVrms.
+- M6 and M8 at 96 by 1.2 um, lower output conductance at the edge of saturation: THD at
+  tt -59.1 dB, but Zx 76.9 ohm at ss_hot. 80 by 1 um gave -58.3 dB and 55.6 ohm on the
+  schematic, but on the extracted cell Zx reached 88.7 ohm at ss_hot, pm_ccii1 fell from
+  64 to 58.4 degrees at ff_hot, and the fitted lx of every conveyor left its project row
+  at ss_hot (3.37 against at most 3.12 uH for CCII1), which also left the planted bias
+  fault that the row guards with nothing to catch. M6 and M8 are back at 68 by 0.85 um,
+  whose W/L the replica's xm6r copies anyway.
+- The replica's sink at half width at first had a 37.9 um resistor of 0.69 um width,
+  taken for 990 ohm a micron; at 0.69 um res_high_po gives about 470. The replica drew
+  10.4 instead of 5.9 uA, pcasc2 fell by 150 mV and M6c lost its room at every hot
+  corner (-84 mV at ss_hot). xrrs is 78 um.
+- Over 30 mismatch samples at tt (ccii_dc, `signoff sim signoff/ccii_devices.toml ccii_dc
+  --corner tt --samples 30`, commit d07b1e1) pcasc2 spreads by 13.8 mV (sigma), M6's
+  room by 5.7 mV (30 mV with the old bias) and Iz/Ix at its mid point by 0.34%. With an
+  ideal IBB in a scratch copy the same seeds give 2.9 mV on pcasc2 and 1.6 mV on M6's
+  room, so the replica's own devices meet the 5 mV aim, and the rest is the bias cell's
+  IBB copy (a 32 by 1 um PMOS), which moves the stack's current and the replica's
+  together.
+- The tail went from 60 to 90 uA for gm1, which lowers Zx and the input pairs' noise,
+  then to 70 uA when the supply budget was summed (90 uA put the supply current at
+  1.59 mA with the old buffer, idle at tt), and back to 60 uA: at 70 uA the follower's
+  unity gain rose to 49 MHz and pm_ccii1 fell to 51.2 degrees at ff_hot on the extracted
+  cell, against the specification's 55 (loops). With 60 uA and M6 at 80 by 1 um it is
+  58.4 degrees there. On the way, xmb2 drawn as one 3 um finger instead of 1 um fingers
+  copied IBA short and left xm10b 31.7 mV at tt, and the pbias copies xmp4 and xmp5 left
+  at their widths when xmpb grew dropped ncasc and ocasc (xm10b 47.4 mV at ff_cold, xmr
+  38.4 mV at ss_cold); the first stage is now as it was in run G2.
+
+THD over mismatch, three more attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each is filter_thd at tt over the 30 fixed seeds of the project row thd_mismatch
+(`signoff sim ... filter_thd --corner tt --samples 30`), on the old buffer.
+
+5. Replica at 1/9.5 of the stack's current, M6 and M8 at 68 by 0.85 um, a 90 uA tail
+   (schematic): nominal -57.0 dB, 1 of 30 above -50 dB, the worst -49.6 dB.
+6. As 5 with M6 and M8 at 80 by 1 um and the replica's devices four times larger
+   (schematic): nominal -58.3 dB, every sample within the row, the worst -51.0 dB.
+7. As 6 with a 70 uA tail and the replica at 1/19 (extracted, commit 81e97d8): nominal
+   -58.6 dB, 1 of 30 above -50 dB, the worst -49.7 dB (sample 4).
+8. As 7 with the tail back at 60 uA for the follower's phase margin (extracted): nominal
+   -58.6 dB, 3 of 30 above -50 dB, the worst -49.3 dB (sample 25), against 4 of 30 and
+   -46.6 dB in run G2.
+
+The final design, with M6 and M8 back at 68 by 0.85 um (see the replica item above),
+gives 2 of 30 samples above -50 dB, the worst -45.9 dB (sample 4), and -57.8 dB nominal in run G3.
+
+The spread of M6's room is no longer the cause: the samples still range over 20 dB
+(-70.3 to -49.7 dB in attempt 7) with its sigma at 5.7 mV. Attempts 6 to 8 say that
+gm1, through Zx at 200 kHz, sets how far a sample's random HD2 reaches, and the tail
+current that attempt 6 needs is in neither the supply budget nor the follower's phase
+margin at ff_hot. Run G3 gives the figure of the
+final design; the row stays in the pending list while a sample misses it.
+
+Headroom, three more attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ccii_dc at the five corners (schematic, as the row is judged).
+
+6. M6c and M8c at 340 by 0.5 um, the replica's xm6cr narrowed to 3 um: M6c -10.6 mV at
+   ss_hot (the longer cascode needs more source-gate voltage), THD -63.6 dB at tt.
+7. Replica at 1/9.5 with M6 and M8 at 80 by 1 um and a 90 uA tail: 17.3 mV at ss_hot
+   (M8c at the top of Z's swing with Z mirroring Y), 47.6 mV at ff_cold (xm10b), met at
+   the other three corners.
+8. M6 and M8 at 80 by 1 um with the 60 uA tail: met at tt (94 mV), ss_cold (66), ff_cold
+   (68) and ff_hot (64); 12.8 mV at ss_hot, M8c with Z mirroring Y, and 53 mV there with
+   Z following Y. The final design, at 68 by 0.85 um, gives the same within 0.1 mV
+   (12.7 mV at ss_hot).
+
+With Z mirroring Y at ss_hot, Z sits at the top of its swing while M8 carries its least
+current, so M8c's source-gate voltage and with it the top of the stack are at their
+lowest. M6 has about 100 mV past VDSAT at that corner, and THD over mismatch (above) wants
+more, not less; the two rows share the 0.61 V, and the replica can only set one split for
+both signal phases. The row stays in the pending list with 12.8 mV.
+
+Noise with a tenth kept
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The project rows noise_margin and noise_margin_crossed hold filter_noise at 72 uVrms, a
+tenth under the specification's 80. Every device in the conveyor's stacks makes a noise
+current that grows with its current over the voltage that it is given, and the 0.61 V at
+ss_hot is what the headroom and THD items above share, so the stacks' share moves little.
+Attempts at ss_hot (filter_noise, schematic conveyor):
+
+1. M6 and M8 at 136 by 0.85 um with R6 and R8 doubled: 78.4 uVrms (79.8 before); R6's
+   thermal noise took back what the degeneration gave, and Zx rose to 90 ohm.
+2. The replica with a 90 uA tail (attempt 6 of THD): 75.7 uVrms with the old buffer, the
+   input pairs and fold sources lower by gm1.
+3. The conveyor with M6 and M8 at 80 by 1 um and the 60 uA tail: 78.8 uVrms at ss_hot and
+   77.3 uVrms at ff, 105 C, high RC (crossings) on the extracted cell, against 79.8 at
+   ss_hot in run G2; the buffer, whose input pair gives 24.8 uVrms of it, is unchanged.
+
+Run G3 gives 78.9 uVrms at ss_hot and 77.4 uVrms at ff, 105 C, high RC (crossings). Both
+rows stay in the pending list; the specification's 80 uVrms is met at every corner.
+
 
 The ADC's input and the supply
 ------------------------------
