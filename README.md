@@ -126,9 +126,11 @@ time (`/usr/bin/time` on each: signoff/athryx.toml 27 min 53 s and 135 CPU minut
 signoff/crossings.toml 2 min 22 s and 12 CPU minutes, signoff/ccii_devices.toml 2 min 12 s
 and 5 CPU minutes, signoff/ccii.toml 1 min 8 s and 3 CPU minutes), while a datasheet
 record and a helper's benches shared the machine, so its wall time is longer than an idle
-machine's. CI adds pytest and one `make sim BENCH=func` (about 2 CPU minutes), within the
-200 CPU minutes that a two-core machine can give in the 120 minutes of a CI run. The
-crossings' noise row added five filter_noise runs, about 6 CPU minutes, to run G2's 119.
+machine's. `.ci/run` on a clean clone of commit 9f44956 with an empty HOME (installs,
+`make sim BENCH=func`, pytest and the four configurations) took 30 min 45 s on 8 cores and
+171 CPU minutes of user time, within the 200 CPU minutes that a two-core machine can give
+in the 120 minutes of a CI run. The crossings' noise row added five filter_noise runs,
+about 6 CPU minutes, to run G2's 119.
 
 ## Tools
 
