@@ -169,8 +169,9 @@ Four configurations are signed off. signoff/athryx.toml holds the specification'
 locked signoff/athryx.limits.toml) and the project's own rows at the five corners of the
 specification. signoff/crossings.toml runs the whole filter where the five corners do not
 reach: passives against transistors (slow transistors with low RC at -40 C and 1.62 V, fast
-ones with high RC at 105 C and 1.98 V) for the cutoff, and supply against temperature (slow
-and cold at 1.98 V, fast and hot at 1.62 V) for cutoff, passband gain and THD.
+ones with high RC at 105 C and 1.98 V) for the cutoff, slow transistors with low RC at 105 C
+and 1.62 V for the output follower's phase margin, and supply against temperature (slow and
+cold at 1.98 V, fast and hot at 1.62 V) for cutoff, passband gain and THD.
 signoff/ccii.toml judges the drawn conveyor: DRC in the kit's KLayout deck and in Magic's
 rules, LVS against cells/ccii.spice, and the locked row zx_2mhz on the capacitance
 extracted from the layout at the five corners. signoff/ccii_devices.toml holds the
