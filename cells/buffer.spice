@@ -51,7 +51,7 @@ xm10 OUT vb10 s10 VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=20 ad=14.5 as=15.
 xr10 VDD s10 VSS sky130_fd_pr__res_high_po w=1.41 l=2.96 ; 960 ohm, rref / 25
 
 * compensation
-xcca o1 cz sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; half of 3.2 pF, two plates within the generator's 30 um; 2.5 pF left 55 degrees where low-rc passives meet slow devices at 105 c
+xcca o1 cz sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; half of 3.2 pF, two plates within the generator's 30 um, sized for slow devices against low-rc passives at 105 c
 xccb o1 cz sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; as cca
 xrz cz OUT VSS sky130_fd_pr__res_high_po w=2.85 l=10 ; 1.3k, with 1.6k the 5 V pair's larger gm held the loop gain above 1 out to 170 mhz
 

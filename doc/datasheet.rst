@@ -137,15 +137,15 @@ signoff/athryx.toml before the conveyor's stack-top replica, and from record D1 
 datasheet LABEL=D1`, circuits as in run G2), which runs the benches that no sign-off row
 judges: supply rejection and THD against swing at the best trim code, and the output
 offset over 30 mismatch samples at tt. A record on the present circuits has not been made
-yet, so the table is not regenerated. Run G3 (README) is the sign-off run of the present
+yet, so the table is not regenerated. Run G4 (README) is the sign-off run of the present
 design, with every locked row met; its main figures are stated below the table. A row
 whose limit is the specification's is a row of the locked limits; the others are the
 project's.
 
 .. include:: datasheet_table.rst
 
-In run G3 the supply current is 1.458 mA at tt (idle), the output noise 55.1 to 78.9 uVrms
-over the corners (66.0 at tt), Zx at 2 MHz 69.7 ohm at worst (ss_hot) and THD -57.8 dB at
+In run G4 the supply current is 1.458 mA at tt (idle), the output noise 55.2 to 79.0 uVrms
+over the corners (66.1 at tt), Zx at 2 MHz 69.7 ohm at worst (ss_hot) and THD -57.8 dB at
 tt. The supply current of run G2 was 1.445 mA. The conveyors' class-A stages set the
 largest swing: at 0.599 Vpp at OUT the signal current in CCII1's output stage equals its
 standing current of 112 uA (run D1), and THD rises from -58.6 dB at 0.5 Vpp to -34 dB at
@@ -214,11 +214,11 @@ Open items
 
 These rows of the sign-off are not met and stand in the project's pending list:
 
-- THD over 30 mismatch samples at tt: 2 samples above -50 dB, the worst -45.9 dB (run G3).
-- Output noise with a tenth of the 80 uVrms kept (at most 72): 78.9 uVrms at ss_hot (run
-  G3). The specification's 80 uVrms is met at every corner.
+- THD over 30 mismatch samples at tt: 2 samples above -50 dB, the worst -45.9 dB (run G4).
+- Output noise with a tenth of the 80 uVrms kept (at most 72): 79.0 uVrms at ss_hot (run
+  G4). The specification's 80 uVrms is met at every corner.
 - The conveyor's headroom at the top of Z's swing with Z mirroring Y at ss_hot: 12.7 mV
-  against 50, on the schematic (run G3).
+  against 50, on the schematic (run G4).
 - The passband gain over 300 mismatch samples has not been recorded on the present
   conveyor; the last record put 6 of 300 outside +/-0.3 dB. The 30-sample row is met.
 - The switched ADC input costs 22 to 26 dB of SINAD against the static 2 pF load; the

@@ -8,8 +8,8 @@ which are not kept. The sections up to Crossings are the first cut, on schematic
 final figures name run F2; the later sections are the drawn conveyor's, whose final
 figures name run G1, with the conveyor extracted from its layout. The sections on the
 model name run G2, which gives every figure of run G1 again, and the records named there.
-The sections from Margins on name run G3, on the conveyor with the stack-top replica, and
-the README holds run G3's table.
+The sections from Margins on name run G3, on the conveyor with the stack-top replica. Run
+G4 is the same design with the buffer's Cc at 3.2 pF, and the README holds its table.
 
 Conveyor
 --------
@@ -102,9 +102,13 @@ Output buffer
   M5's room takes at ff_hot, over 2 kohm. buffer_ac prints the least VDS - VDSAT at both
   ends of the swing.
 - The 5 V pair's larger gm held the loop gain above 1 out to 170 MHz with the 1.6 kohm zero
-  resistor. Cc is two MIM plates of 25 um (the generator's limit is 30 um, FC7) and the
-  zero resistor 1.3 kohm, for about 70 degrees in the filter at ff_hot on the schematic
-  (loops, single run); the extracted conveyor's figures are run G1's.
+  resistor, which is now 1.3 kohm.
+- The tail follows the beta multiplier's constant-gm current and Cc is MIM, so gm1/Cc goes
+  as 1/(RC) of the passives, while the poles above the unity gain follow the devices. The
+  loop is therefore fastest against its poles with slow devices and low-RC passives at 105 C
+  and 1.62 V (a crossing, pm_buffer_crossed), where the zero's lead also sits highest. Cc is
+  two MIM plates of 28 um (3.2 pF, within the generator's 30 um, FC7), which lowers the
+  zero: 64.9 degrees there and 70.0 or more at the five corners (run G4).
 
 Bias
 ----
