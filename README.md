@@ -125,11 +125,10 @@ Run G4 of the four configurations took 19 min 6 s on 8 cores and 118 CPU minutes
 time (`/usr/bin/time` on each: signoff/athryx.toml 14 min 12 s and 98 CPU minutes,
 signoff/crossings.toml 2 min 9 s and 13 CPU minutes, signoff/ccii_devices.toml 1 min 59 s
 and 5 CPU minutes, signoff/ccii.toml 47 s and 2 CPU minutes), one after the other on a
-machine that ran nothing else. `.ci/run` on a clean clone of commit 9f44956 with an empty HOME (installs,
-`make sim BENCH=func`, pytest and the four configurations) took 30 min 45 s on 8 cores and
-171 CPU minutes of user time, within the 200 CPU minutes that a two-core machine can give
-in the 120 minutes of a CI run. The crossings' noise row added five filter_noise runs,
-about 6 CPU minutes, to run G2's 119.
+machine that ran nothing else. `.ci/run` on a clean clone of commit 08dc1fe with an empty HOME (installs,
+`make sim BENCH=func`, pytest and the four configurations) took 20 min 55 s on 8 cores and
+119 CPU minutes of user time, within the 200 CPU minutes that a two-core machine can give
+in the 120 minutes of a CI run.
 
 ## Tools
 
