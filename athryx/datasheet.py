@@ -39,6 +39,8 @@ FIGURE_COLUMNS = ["bench", "figure", "where", "value", "source", "run"]
 # benches whose figures come from the fitted model, or compare it with the transistors
 MODEL_BENCHES = ("model",)
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+# signoff sim's verdict on a row that its bench measured
+ROW_VERDICT = re.compile(r"^row \w+, (met|missed) on ")
 
 # one signoff sim each, longest first; each runs its corners or samples one after another
 JOBS = (
@@ -67,6 +69,8 @@ RECORD_ROWS = [
     ("filter_psrr.vcm_worst_mhz", "frequency of the largest VCM to OUT", "1 kHz to 100 MHz", "MHz"),
     ("filter_offset.offset_mv", "output offset", "V(OUT) - V(IN), IN at VCM through 1 kohm, 30 mismatch samples at tt",
      "mV"),
+    ("thd_amplitude.vcm_400mvpp_ma", "VCM return current",
+     "peak at 200 kHz with 0.4 Vpp at OUT, best trim code, tt, from the ac point", "mA"),
     ("thd_amplitude.class_a_vpp", "class-A output swing",
      "least swing at OUT at which a stage's peak signal current at 200 kHz equals its standing current, tt",
      "Vpp"),
@@ -108,6 +112,18 @@ def run_folders(bench):
     return {folder.name: folder for folder in sorted(spec.iterdir()) if folder.is_dir()}
 
 
+def sim_failed(status, output):
+    """Whether a signoff sim run failed the record. signoff sim exits 1 when a row of the
+    bench is missed as well as when a run breaks. A missed row is the sign-off's verdict and
+    leaves every figure in place, so exit 1 passes only where the output gives a verdict on
+    at least one row and every row line reads met or missed; a row not measured, a line of
+    another form or any other non-zero exit fails."""
+    if status == 0:
+        return False
+    rows = [line for line in output.splitlines() if line.startswith("row ")]
+    return status != 1 or not rows or not all(ROW_VERDICT.match(line) for line in rows)
+
+
 def simulate(job):
     bench, corners, samples = job
     command = ["signoff", "sim", CONFIG, bench, "--corner", corners, "--samples", str(samples),
@@ -116,7 +132,7 @@ def simulate(job):
     result = subprocess.run(command, capture_output=True, text=True)
     log = RECORD / f"{bench}.log"
     log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
-    return bench, result.returncode, time.monotonic() - start, log
+    return bench, sim_failed(result.returncode, result.stdout + result.stderr), time.monotonic() - start, log
 
 
 def printed_figures(log):
@@ -201,9 +217,9 @@ def record(label):
     start = time.monotonic()
     failed = []
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for bench, status, seconds, log in pool.map(simulate, JOBS):
-            print(f"{bench}: {'done' if status == 0 else 'FAILED'} in {seconds / 60:.1f} min ({log})")
-            if status != 0:
+        for bench, broken, seconds, log in pool.map(simulate, JOBS):
+            print(f"{bench}: {'FAILED' if broken else 'done'} in {seconds / 60:.1f} min ({log})")
+            if broken:
                 failed.append(bench)
     if failed:
         raise DatasheetError(f"signoff sim failed for {', '.join(failed)}")
@@ -382,6 +398,18 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
+TT_ONLY = "tt only"
+
+
+def cells(entries):
+    """Min, typ and max cells of (where, value, ...) entries. A figure measured at tt alone
+    has no range over the corners, so its min and max cells say so instead of repeating it."""
+    low, typical, high = spread(entries)
+    if all(entry[0] == "tt" for entry in entries):
+        return TT_ONLY, number(typical), TT_ONLY
+    return number(low), number(typical), number(high)
+
+
 def limit_of(row):
     return results.limit_text(row) if row is not None else "none"
 
@@ -408,12 +436,11 @@ def signoff_lines(label, folders, config=CONFIG):
                 bench = row["figure"].split(".")[0]
                 netlist = results.run_source(folder / bench / results.folder_of(where))
             sources.add(netlist)
-        low, typical, high = spread(entries)
         source = "; ".join(sorted(sources))
         if row["figure"].split(".")[0] in MODEL_BENCHES:
             source = f"model against transistors ({source})"
-        lines.append([row["name"], row.get("about", ""), number(low), number(typical), number(high),
-                      row.get("unit", ""), limit_of(row), source, label])
+        lines.append([row["name"], row.get("about", ""), *cells(entries), row.get("unit", ""), limit_of(row),
+                      source, label])
     return lines
 
 
@@ -426,10 +453,9 @@ def record_lines(figures, config=CONFIG):
         entries = figures.get(name)
         if not entries:
             raise DatasheetError(f"the record holds no {name}")
-        low, typical, high = spread(entries)
         sources = "; ".join(sorted({entry[2] for entry in entries}))
         runs = ", ".join(sorted({entry[3] for entry in entries}))
-        lines.append([parameter, conditions, number(low), number(typical), number(high), unit,
+        lines.append([parameter, conditions, *cells(entries), unit,
                       limit_of(judged.get(name) or named.get(ROW_LIMITS.get(name))), sources, runs])
     return lines
 

@@ -26,6 +26,10 @@ RESISTORS = {
     "ccii3": ("xdut.xinvamp.xr", "v(out)", "v(xdut.xinvamp.x)"),
     "sample": ("xsample_resistor", "v(out)", "v(sample)"),
 }
+# the benches' VCM source sits behind this ideal resistor and has no ac (benches/filter_ac.sp)
+VCM_SOURCE_OHM = 10.0
+# the swing at OUT that the specification sets
+SPECIFIED_VPP = 0.4
 BIAS_OUTPUTS = {"ccii1": "xkb1", "ccii2": "xkb2", "ccii3": "xkb3"}
 BUFFER_SOURCE = "@m.xdut.xbuffer.xm10.msky130_fd_pr__pfet_01v8_lvt[id]"
 
@@ -68,6 +72,15 @@ def stage_currents(point, tone):
     return stages
 
 
+def vcm_current(tone):
+    """Peak current that the VCM pin returns at the tone, per volt of peak output: R1, R2 and
+    RQ return their signal currents through it, read as v(vcm) across the bench's 10 ohm."""
+    out = abs(tone["v(out)"])
+    if not out > 0:
+        raise measure.MeasureError("OUT does not move at the tone")
+    return abs(tone["v(vcm)"]) / VCM_SOURCE_OHM / out
+
+
 def class_a(corner, best):
     text = bench_text("filter_ac", corner, code=best, control=class_a_control())
     op_path, ac_path = run(corner, "class_a", text)
@@ -83,6 +96,7 @@ def class_a(corner, best):
         figure(f"class_a_{stage}_vpp", limits[stage])
     stage = min(limits, key=limits.get)
     figure("class_a_vpp", limits[stage])
+    figure(f"vcm_{label(SPECIFIED_VPP)}_ma", vcm_current(tone) * SPECIFIED_VPP / 2 * 1e3)
     print(f"class-A limit set by {stage}")
     return limits[stage]
 

@@ -29,6 +29,9 @@ def project(tmp_path, monkeypatch):
         folder = spec / "filter_ac" / where
         folder.mkdir(parents=True)
         (folder / "cells.spice").write_text(EXTRACTED)
+    folder = spec / "idle" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(EXTRACTED)
     for where in ("tt", "ss_cold"):
         folder = spec / "model" / where
         folder.mkdir(parents=True)
@@ -106,6 +109,15 @@ def test_samples_give_their_mean_as_typical(project):
     assert offset[2:5] == ["-1.5", "-0.1", "0.9"]
 
 
+def test_a_figure_measured_at_tt_alone_has_no_range_over_the_corners(project):
+    rows = by_parameter(build(project))
+    assert rows["supply_current"][2:5] == ["tt only", "1.458", "tt only"]
+    assert rows["THD at 0.2 Vpp"][2:5] == ["tt only", "-61", "tt only"]
+    assert rows["cutoff"][2:5] == ["1.93", "2.003", "2.054"]
+    assert datasheet.cells([("tt", 1.458)]) == ("tt only", "1.458", "tt only")
+    assert datasheet.cells([("tt", 2.003), ("ss_cold", 1.93)]) == ("1.93", "2.003", "2.003")
+
+
 def test_a_row_without_values_says_not_run_and_a_stretch_row_is_left_out(project):
     rows = by_parameter(build(project))
     assert rows["noise"][2:5] == ["--", "--", "--"] and rows["noise"][7] == "not run"
@@ -172,3 +184,17 @@ def test_markup_in_a_row_is_escaped(project):
     assert rows["noise"][1] == "\\|vn\\| integrated 1 kHz to 10 MHz"
     assert datasheet.rst_text("") == "--"
     assert datasheet.rst_text("*a* `b`") == "\\*a\\* \\`b\\`"
+
+
+def test_a_missed_row_leaves_the_record_whole_and_a_broken_run_fails_it():
+    closing = "Not a sign-off. Schematic of buffer, bias, trimcap; runs in build/datasheet/filter_noise/spec\n"
+    figures = "filter_noise ss_hot: best_code=0, vn_uvrms=79.038\n"
+    met = "row noise, met on the schematic: 79.0382 uVrms (at most 80) at ss_hot\n"
+    missed = "row noise_margin, missed on the schematic: 79.0382 uVrms (at most 72) at ss_hot\n"
+    broken = ("row zx_2mhz, not measured: 1 of 1 runs gave no value: at tt, magic stopped early: "
+              "Error: the cell was not read\n")
+    assert not datasheet.sim_failed(0, figures + closing)
+    assert not datasheet.sim_failed(1, figures + met + missed + closing)
+    assert datasheet.sim_failed(1, figures + met + broken + closing)
+    assert datasheet.sim_failed(1, "thd_amplitude tt: ngspice stopped\n" + closing)
+    assert datasheet.sim_failed(2, figures + met + closing)

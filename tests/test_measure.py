@@ -518,3 +518,10 @@ def test_class_a_limit_from_known_currents():
         measure.class_a_limit_vpp(112e-6, 0.0)
     with pytest.raises(measure.MeasureError):
         distortion.stage_currents(point, dict(tone, **{"v(out)": 0j}))
+
+
+def test_vcm_current_is_its_voltage_across_the_source_resistor():
+    tone = {"v(out)": 0.3 + 0.4j, "v(vcm)": 0.006 - 0.008j}
+    assert distortion.vcm_current(tone) == pytest.approx(0.01 / 10 / 0.5)
+    with pytest.raises(measure.MeasureError):
+        distortion.vcm_current(dict(tone, **{"v(out)": 0j}))

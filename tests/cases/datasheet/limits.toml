@@ -45,3 +45,12 @@ min = -150
 max = -50
 unit = "dB"
 about = "THD with 0.4 Vpp at OUT at 200 kHz, best trim code"
+
+[[spec]]
+name = "supply_current"
+figure = "idle.idd_ma"
+max = 1.5
+unit = "mA"
+corners = ["tt"]
+reason = "made up for the tests: a row measured at tt alone"
+about = "VDD current after start-up"
