@@ -68,9 +68,12 @@ Pins
    * - VCM
      - input and return
      - mid-supply, VDD/2 from the system. It is not a high-impedance reference: R1, R2 and RQ
-       return their signal current through it (up to 0.29 mA at the peak of the swing), and
-       CCII3's Y sits on it, so its source must stay under 10 ohm and quiet, since its noise reaches OUT
-       (VCM to OUT in the table)
+       return their signal current through it, 0.29 mA peak at tt with 0.4 Vpp at OUT at
+       200 kHz (VCM return current in the table, record D3). At the fast corners, where those
+       resistors are low, it is larger: 0.35 mA at ff_cold and 0.33 mA at ff_hot (`signoff
+       sim signoff/athryx.toml thd_amplitude` at each, commit 5840468). CCII3's
+       Y sits on the pin, so its source must stay under 10 ohm and quiet, since its noise
+       reaches OUT (the rows VCM to OUT in the table)
    * - IN
      - input
      - signal, VCM +/- 0.2 V, driven through 1 kohm
@@ -122,49 +125,65 @@ Operating conditions
      - 100 ohm in series with 2 pF
      -
      -
+   * - trim code
+     -
+     - the code whose cutoff lies nearest 2.0 MHz at the present temperature and supply
+     -
+     -
 
 The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (slow devices, high resistance and
 capacitance, 1.62 V, -40 and 105 C) and ff_cold and ff_hot (fast devices, low resistance
 and capacitance, 1.98 V, -40 and 105 C). The trim code is the one of the eight whose cutoff
 lies nearest 2.0 MHz at the corner.
 
+The cutoff row holds only with the code chosen at the operating temperature and supply, so
+the system must choose the code again when either moves. A code chosen once at 27 C and
+1.8 V and then held at the same process and RC corner drifts by up to +7.7% (2.153 MHz
+at sf, high RC, 1.62 V and -40 C), and it leaves 2.0 MHz +/- 6% at 14 of the 135 points of
+record S1. S1 ran the behavioural model
+fitted on the conveyor of commit b31ef6f, before the stack-top replica (Design notes,
+section Records on the model), and it has not been repeated on the present conveyor.
+
 Electrical characteristics
 --------------------------
 
-Min and max are taken over the five corners and typ at tt; a row over mismatch samples
-gives the samples' range and their mean. The table comes from run G2, the sign-off run of
-signoff/athryx.toml before the conveyor's stack-top replica, and from record D1 (`make
-datasheet LABEL=D1`, circuits as in run G2), which runs the benches that no sign-off row
-judges: supply rejection and THD against swing at the best trim code, and the output
-offset over 30 mismatch samples at tt. A record on the present circuits has not been made
-yet, so the table is not regenerated. Run G4 (README) is the sign-off run of the present
-design, with every locked row met; its main figures are stated below the table. A row
-whose limit is the specification's is a row of the locked limits; the others are the
-project's.
+Min and max are taken over the five corners and typ at tt. A row measured at tt alone
+reads "tt only" in min and max, and a row over mismatch samples gives the samples' range
+and their mean. The sign-off rows come from run G4, the sign-off run of
+signoff/athryx.toml on the present design (README). The other rows come from record D3
+(`make datasheet LABEL=D3`, commit 5840468, the circuits of run G4). That record runs the
+benches that no sign-off row judges: supply rejection and VCM to OUT over the corners,
+THD against swing and VCM's return current at tt, and the output offset over 30 mismatch
+samples at tt, all at the best trim code. A row whose limit is the specification's is a
+row of the locked limits; the others are the project's.
 
 .. include:: datasheet_table.rst
 
-In run G4 the supply current is 1.458 mA at tt (idle), the output noise 55.2 to 79.0 uVrms
-over the corners (66.1 at tt), Zx at 2 MHz 69.7 ohm at worst (ss_hot) and THD -57.8 dB at
-tt. The supply current of run G2 was 1.445 mA. The conveyors' class-A stages set the
-largest swing: at 0.599 Vpp at OUT the signal current in CCII1's output stage equals its
-standing current of 112 uA (run D1), and THD rises from -58.6 dB at 0.5 Vpp to -34 dB at
-0.6 Vpp.
+zx_2mhz is the largest Zx magnitude of the three conveyors over three standing currents forced
+into X: none, and 0.8 of the output stage's standing current into and out of X. The
+current into X gives the largest, 46.0 ohm at tt for CCII1. With no standing current, Zx is
+21.5 ohm at tt and 32.7 ohm at ss_hot (run G4, ccii_zx). In the filter at rest, the fitted
+conveyors give 21.7 and 33.1 ohm (model_zx_2mhz).
+
+The conveyors' class-A stages set the largest swing. At 0.599 Vpp at OUT, the signal
+current in CCII1's output stage equals its standing current of 112 uA. THD rises from
+-55.1 dB at 0.5 Vpp to -34.1 dB at 0.6 Vpp (record D3). At ff_hot the limit falls to
+0.573 Vpp (the thd_amplitude run at ff_hot named in the VCM pin's entry).
 
 Typical characteristics
 -----------------------
 
 .. figure:: response_codes.png
 
-   Response at every trim code, tt (run D1, filter_ac).
+   Response at every trim code, tt (record D3, filter_ac).
 
 .. figure:: response_corners.png
 
-   Response at the best trim code at each corner (run D1, filter_ac).
+   Response at the best trim code at each corner (record D3, filter_ac).
 
 .. figure:: noise_density.png
 
-   Output noise density at tt and the best trim code, 1 kHz to 10 MHz (run D1,
+   Output noise density at tt and the best trim code, 1 kHz to 10 MHz (record D3,
    filter_noise).
 
 .. figure:: noise_spectrum.png
@@ -174,20 +193,20 @@ Typical characteristics
 
 .. figure:: thd_amplitude.png
 
-   THD at 200 kHz against the swing at OUT, tt, with the class-A limit (run D1).
+   THD at 200 kHz against the swing at OUT, tt, with the class-A limit (record D3).
 
 .. figure:: zx.png
 
    Zx of the three conveyors at tt with no standing X current, each at its own bias and
-   resistor (run D1, ccii_zx).
+   resistor (record D3, ccii_zx).
 
 .. figure:: psrr.png
 
-   Gain from VDD to OUT at the best trim code over the corners (run D1, filter_psrr).
+   Gain from VDD to OUT at the best trim code over the corners (record D3, filter_psrr).
 
 .. figure:: offset.png
 
-   Output offset, V(OUT) - V(IN), over 30 mismatch samples at tt (run D1, filter_offset).
+   Output offset, V(OUT) - V(IN), over 30 mismatch samples at tt (record D3, filter_offset).
 
 Model
 -----

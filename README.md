@@ -115,7 +115,7 @@ are in the Design review (both under doc/).
 The datasheet (doc/datasheet.rst) gives the design, pins, operating conditions, one table
 of every figure over the corners with its limit, source and run, and the main curves. The
 response of every trim code at tt (filter_ac, extracted conveyor) is one of them,
-doc/response_codes.png, drawn by `python3 -m athryx.datasheet plots` from record D1.
+doc/response_codes.png, drawn by `python3 -m athryx.datasheet plots` from record D3.
 
 ![magnitude response at tt, every trim code](doc/response_codes.png)
 
