@@ -53,6 +53,14 @@ def class_a_control():
     return "\n".join(lines)
 
 
+def out_peak(tone):
+    """Peak output at the tone, the volt that the per-volt currents are taken against."""
+    out = abs(tone["v(out)"])
+    if not out > 0:
+        raise measure.MeasureError("OUT does not move at the tone")
+    return out
+
+
 def stage_currents(point, tone):
     """Standing current and peak signal current per volt of peak output, for each stage.
 
@@ -63,9 +71,7 @@ def stage_currents(point, tone):
         _, high, low = RESISTORS[name]
         return (tone[high] - tone[low]) / point[f"r_{name}"]
 
-    out = abs(tone["v(out)"])
-    if not out > 0:
-        raise measure.MeasureError("OUT does not move at the tone")
+    out = out_peak(tone)
     stages = {name: (STACK_PER_IBB * point[f"ibb_{name}"], abs(through(name)) / out)
               for name in BIAS_OUTPUTS}
     stages["buffer"] = (point["i_buffer"], abs(through("ccii3") + through("sample")) / out)
@@ -75,10 +81,7 @@ def stage_currents(point, tone):
 def vcm_current(tone):
     """Peak current that the VCM pin returns at the tone, per volt of peak output: R1, R2 and
     RQ return their signal currents through it, read as v(vcm) across the bench's 10 ohm."""
-    out = abs(tone["v(out)"])
-    if not out > 0:
-        raise measure.MeasureError("OUT does not move at the tone")
-    return abs(tone["v(vcm)"]) / VCM_SOURCE_OHM / out
+    return abs(tone["v(vcm)"]) / VCM_SOURCE_OHM / out_peak(tone)
 
 
 def class_a(corner, best):
