@@ -71,9 +71,9 @@ Pins
        return their signal current through it, 0.29 mA peak at tt with 0.4 Vpp at OUT at
        200 kHz (VCM return current in the table, record D3). At the fast corners, where those
        resistors are low, it is larger: 0.35 mA at ff_cold and 0.33 mA at ff_hot (`signoff
-       sim signoff/athryx.toml thd_amplitude` at each, commit 5840468). CCII3's
-       Y sits on the pin, so its source must stay under 10 ohm and quiet, since its noise
-       reaches OUT (the rows VCM to OUT in the table)
+       sim signoff/athryx.toml thd_amplitude` at each, extracted conveyor, commit 5840468).
+       CCII3's Y sits on the pin, so its source must stay under 10 ohm and quiet, since its
+       noise reaches OUT (the rows VCM to OUT in the table)
    * - IN
      - input
      - signal, VCM +/- 0.2 V, driven through 1 kohm
@@ -140,9 +140,9 @@ The cutoff row holds only with the code chosen at the operating temperature and 
 the system must choose the code again when either moves. A code chosen once at 27 C and
 1.8 V and then held at the same process and RC corner drifts by up to +7.7% (2.153 MHz
 at sf, high RC, 1.62 V and -40 C), and it leaves 2.0 MHz +/- 6% at 14 of the 135 points of
-record S1. S1 ran the behavioural model
-fitted on the conveyor of commit b31ef6f, before the stack-top replica (Design notes,
-section Records on the model), and it has not been repeated on the present conveyor.
+record S1. S1 ran the behavioural model fitted on the conveyor of commit b31ef6f, before
+the stack-top replica (Design notes, section Records on the model), and it has not been
+repeated on the present conveyor.
 
 Electrical characteristics
 --------------------------
@@ -159,9 +159,9 @@ row of the locked limits; the others are the project's.
 
 .. include:: datasheet_table.rst
 
-zx_2mhz is the largest Zx magnitude of the three conveyors over three standing currents forced
-into X: none, and 0.8 of the output stage's standing current into and out of X. The
-current into X gives the largest, 46.0 ohm at tt for CCII1. With no standing current, Zx is
+zx_2mhz is the largest Zx magnitude of the three conveyors over three standing currents
+forced into X: none, and 0.8 of the output stage's standing current into and out of X.
+The current into X gives the largest, 46.0 ohm at tt for CCII1. With no standing current, Zx is
 21.5 ohm at tt and 32.7 ohm at ss_hot (run G4, ccii_zx). In the filter at rest, the fitted
 conveyors give 21.7 and 33.1 ohm (model_zx_2mhz).
 
